@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012 -Wno-sensitivity-entire-vector -Wno-sensitivity-enti
 
 .PHONY: all dac-patterns cosim clean
 
-all: dac-patterns cosim
+all: dac-patterns cosim adc-dc-stimulus
 
 dac-patterns: $(BUILD)/dac/select_sweep.inc
 
@@ -24,3 +24,31 @@ $(BUILD)/cosim/adc_logic_cosim.so: $(COSIM_TOP) $(RTL)
 
 clean:
 	rm -rf $(BUILD)
+
+.PHONY: adc-dc-stimulus
+adc-dc-stimulus: $(BUILD)/adc_dc/stimulus.inc
+
+$(BUILD)/adc_dc/stimulus.inc: benches/adc_dc_schedule.txt measure/adc_schedule.py
+	mkdir -p $(BUILD)/adc_dc
+	python3 -m measure.adc_schedule $< $@
+
+# logic benches around the real-number model
+LOGIC_BENCH := model/adc_analog_model.sv $(RTL)
+VERILATOR_FLAGS := --binary --timing -Wno-fatal -Wno-lint -Wno-style
+
+.PHONY: logic-check logic-icarus logic-reset
+logic-check:
+	rm -rf $(BUILD)/logic/check && mkdir -p $(BUILD)/logic/check
+	verilator $(VERILATOR_FLAGS) --top-module logic_check --Mdir $(BUILD)/logic/check -o logic_check \
+		verif/logic_check.sv $(LOGIC_BENCH) > $(BUILD)/logic/check/build.log 2>&1 || (cat $(BUILD)/logic/check/build.log; exit 1)
+	$(BUILD)/logic/check/logic_check
+
+logic-icarus:
+	rm -rf $(BUILD)/logic/icarus && mkdir -p $(BUILD)/logic/icarus
+	$(IVERILOG) -o $(BUILD)/logic/icarus/logic_check.vvp verif/logic_check.sv $(LOGIC_BENCH)
+	vvp -n $(BUILD)/logic/icarus/logic_check.vvp
+
+logic-reset:
+	rm -rf $(BUILD)/logic/reset && mkdir -p $(BUILD)/logic/reset
+	$(IVERILOG) -o $(BUILD)/logic/reset/logic_reset.vvp verif/logic_reset.sv $(LOGIC_BENCH)
+	vvp -n $(BUILD)/logic/reset/logic_reset.vvp

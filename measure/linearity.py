@@ -1,0 +1,55 @@
+import sys
+
+import numpy
+
+from measure.common import MeasureError, print_figure, read_columns, run_path
+
+CODES = 256
+
+
+def linearity(levels):
+    """DNL and best-fit INL of a DAC, in LSB of the best-fit line."""
+    levels = numpy.asarray(levels, dtype=float)
+    if levels.shape != (CODES,):
+        raise MeasureError(f"{levels.size} levels, wanted {CODES}")
+    if not numpy.all(numpy.isfinite(levels)):
+        raise MeasureError("a level is not a number")
+    codes = numpy.arange(CODES)
+    slope, intercept = numpy.polyfit(codes, levels, 1)
+    if slope == 0:
+        raise MeasureError("the levels do not move")
+    dnl = numpy.diff(levels) / slope - 1.0
+    inl = (levels - (intercept + slope * codes)) / slope
+    return {
+        "lsb": slope,
+        "offset": intercept + slope * 127.5,
+        "dnl": dnl,
+        "inl": inl,
+        "monotonic": bool(numpy.all(numpy.diff(levels) * numpy.sign(slope) > 0)),
+    }
+
+
+def read_levels(path):
+    rows = read_columns(path, 2)
+    codes = [round(row[0]) for row in rows]
+    if codes != list(range(CODES)):
+        raise MeasureError(f"{path}: codes are not 0 to {CODES - 1} in order")
+    return [row[1] for row in rows]
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        raise MeasureError("usage: python3 -m measure.linearity LEVELS_FILE")
+    result = linearity(read_levels(run_path(arguments[0])))
+    print_figure("dnl_max_lsb", float(numpy.max(numpy.abs(result["dnl"]))))
+    print_figure("inl_max_lsb", float(numpy.max(numpy.abs(result["inl"]))))
+    print_figure("lsb_mv", result["lsb"] * 1e3)
+    print_figure("monotonic", 1 if result["monotonic"] else 0)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        sys.exit(1)

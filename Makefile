@@ -52,3 +52,20 @@ logic-reset:
 	rm -rf $(BUILD)/logic/reset && mkdir -p $(BUILD)/logic/reset
 	$(IVERILOG) -o $(BUILD)/logic/reset/logic_reset.vvp verif/logic_reset.sv $(LOGIC_BENCH)
 	vvp -n $(BUILD)/logic/reset/logic_reset.vvp
+
+# the project's test command: unit tests, then every sign-off configuration, then the open items
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: test unit signoff
+test: all unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: all
+	status=0; \
+	for configuration in $(CONFIGURATIONS); do \
+		signoff run $$configuration || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status

@@ -65,7 +65,8 @@ abridge_probe [valid d7 d6 d5 d4 d3 d2 d1 d0 ] [valid_probe d7_probe d6_probe d5
 .model probe_bridge dac_bridge(out_low=0 out_high=1 t_rise=0.1n t_fall=0.1n)
 
 * the bootstrap capacitors start empty, as at power-up
-.ic v(xcore.xsample.boot_s1_top)=0 v(xcore.xsample.boot_s1_bottom)=0
+.ic v(xcore.xsample.xswitch_input.boost_top)=0 v(xcore.xsample.xswitch_input.boost_bottom)=0
+.ic v(xcore.xsample.xswitch_dac.boost_top)=0 v(xcore.xsample.xswitch_dac.boost_bottom)=0
 
 .control
 set wr_singlescale

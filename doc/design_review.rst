@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and each fault below was
+shown with a concrete case. The table keeps the failing case, its severity, the fix that the design
+now carries, and the bench or test that shows the fix. Rows 1 to 12 come from the first review of
+the plan; rows 13 to 15 from a second reading of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 1
+     - The DAC level for word W is the threshold between W and W + 1, yet the SAR applied the trial
+       code itself, so 0.900 V (code 128) ended at 127 and 1.125 V (code 200) at 199.
+     - high
+     - The DAC word is the trial code minus one, and 127 while tracking. Level 255 is never used.
+     - logic_check (all 256 code centres against round((vin - 0.5 V) / LSB), and the word in every
+       cycle); adc_dc at every corner; the planted fault dac_word_is_trial
+   * - 2
+     - The last decision, the result and the clear shared one edge, so d[0] held the trial, and a
+       registered decoder behind the register stepped the DAC a cycle late.
+     - medium
+     - d loads {register[7:1], comp} while the register clears; the select registers load the
+       decode of the next state.
+     - logic_check, cycle by cycle; logic_flow (not built yet, listed in signoff/pending)
+   * - 3
+     - comparator_noise and logic_icarus had no bench and could never leave the open list.
+     - medium
+     - Both benches exist.
+     - rows comparator_noise and logic_icarus_stretch print a figure
+   * - 4
+     - The static budget summed to 1.55 LSB against its own 1.5, noise was understated and settling
+       left 0.25 LSB at the strobe.
+     - medium
+     - Systematic terms add, random terms add as a root sum of squares, settling is budgeted to
+       0.1 LSB at the strobe; 1.43 LSB in all.
+     - adc_dc margin at every corner; 20 mismatch samples of adc_dc (make target, not built yet)
+   * - 5
+     - The model was fitted to the same 256-level run that it was compared with, so its agreement
+       was zero by construction.
+     - medium
+     - The model is built from element runs and compared with a separate 256-point sweep.
+     - model_agreement and a planted circuit fault that moves a model figure (both not built yet,
+       listed in signoff/pending)
+   * - 6
+     - At slow_cold the plain transmission gates S1 and S2 barely conduct from 0.79 V to 1.11 V,
+       with time constants of 40 to 400 ns against 14 ns needed.
+     - high
+     - S1 and S2 have bootstrapped NMOS gates; the auto-zero switch is an lvt transmission gate.
+     - adc_dc at slow_cold; the switch on-resistance sweep among the crossings (make target, not
+       built yet)
+   * - 7
+     - A pfet_01v8 switch with its gate at 0 V holds its source near 1.15 V at slow_cold and starves
+       the segment path of the PMOS half.
+     - high
+     - DAC switches and divider are lvt devices, and the headroom of each path is budgeted at
+       slow_cold with low resistors and 1.605 V.
+     - dac_linearity at slow_cold, which prints each source's saturation margin
+   * - 8
+     - A full-scale step is 255 uA; at 100 V/us the summing node left 0.9 V by 0.37 V and the step
+       settled in 58 ns.
+     - high
+     - Loop crossover 50 MHz at slow_hot, class-AB output with 300 V/us and 0.6 mA, summing node
+       within 0.1 V.
+     - dac_step at every corner, which prints the summing node's excursion; iv_loop at every corner
+   * - 9
+     - The first valid after reset carried the register's reset value and an SR latch that had never
+       been strobed.
+     - low
+     - valid waits for one whole conversion; the SR latch is cleared while az is high.
+     - logic_reset (no unknown output, no early valid); adc_dc reads the first valid code
+   * - 10
+     - The I-V op-amp's offset shifted every threshold by 1.2 LSB at 3 sigma and was not auto-zeroed.
+     - high
+     - The preamplifier compares against the summing node during the trials, so the op-amp's offset
+       and finite gain cancel.
+     - adc_dc; dac_linearity mismatch samples; 20 mismatch samples of adc_dc (make target, not
+       built yet)
+   * - 11
+     - A PMOS second stage with plain Miller compensation passes vdd to the output above its
+       dominant pole, under 30 dB at 1 MHz at slow_hot.
+     - high
+     - Miller capacitor returned through a cascode node; mirror gates decoupled to their own rail.
+     - dac_psrr at every corner; adc_dc's supply ripple move
+   * - 12
+     - CI time was never summed and reached 165 to 190 CPU-minutes.
+     - medium
+     - One converter run per corner with quiet and ripple conversions together, dac_linearity as
+       operating points, faults on short rows.
+     - the CI log's duration; the timed adc_dc run at slow_hot in the README
+   * - 13
+     - The supply square wave had no stated phase. With an edge 3 ns before the strobe of a close
+       decision, the I-V loop has hardly answered, and about 4 LSB of the step can remain; other
+       phases hide it because every decision sees the same supply.
+     - high
+     - For each of the four ripple inputs, adc_dc places an edge of each polarity 3 ns before az
+       opens and 3 ns before the strobes at the code's two neighbouring thresholds, and reports the
+       worst move against the quiet code.
+     - adc_dc (benches/adc_dc_schedule.txt, measure/adc_schedule.py and its tests)
+   * - 14
+     - A reset state with track high keeps S1 closed, so its bootstrap capacitor never charges and
+       the first conversion samples through an unboosted switch.
+     - high
+     - track is low during reset, so S1 is open and its bootstrap capacitor charges before the
+       first conversion; valid still waits for that whole conversion.
+     - logic_check checks the outputs during reset; adc_dc starts with empty bootstrap capacitors
+       and prints first_code_error_lsb
+   * - 15
+     - The gain budget left out the array's own unit-source mismatch: about 125 units at code 253
+       give 0.67 LSB at 3 sigma, bringing the total to 1.61 LSB.
+     - medium
+     - Unit sources are sized for 1.2 % current mismatch, bringing the total to about 1.47 LSB.
+     - dac_linearity mismatch samples; 20 mismatch samples of adc_dc (make target, not built yet)

@@ -69,3 +69,8 @@ signoff: all
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# the main job: the transistor converter at typical on the eight code-centre inputs
+.PHONY: adc-typical
+adc-typical: all
+	signoff sim signoff/skasegadc.toml adc_dc --corner typical

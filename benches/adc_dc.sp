@@ -9,9 +9,8 @@ rreference vref_source vref 100
 iamplifier vdd ibias 10u
 rinput input_source vin 1k
 
-* 32 MHz clock with rising edges at (n + 0.5) periods; reset ends after 16 cycles
+* 32 MHz clock with rising edges at (n + 0.5) periods
 vclock clock_analog 0 pulse(0 {vdd} 15.525n 0.2n 0.2n 15.425n 31.25n)
-vreset reset_analog 0 pwl(0 0 503n 0 503.2n {vdd})
 
 xcore vdd 0 vin vref ibias track_analog az_analog strobe_analog dout p_out_sel7_analog
 + p_out_sel6_analog p_out_sel5_analog p_out_sel4_analog p_out_sel3_analog p_out_sel2_analog
@@ -71,10 +70,10 @@ abridge_probe [valid d7 d6 d5 d4 d3 d2 d1 d0 ] [valid_probe d7_probe d6_probe d5
 .control
 set wr_singlescale
 save valid_probe d7_probe d6_probe d5_probe d4_probe d3_probe d2_probe d1_probe d0_probe vdd vsupply#branch
-tran 0.2n 32.6u
-* power over the eight quiet conversions
+tran 1n $&stop_time
+* power over the quiet conversions
 let supply_power = -v(vdd) * vsupply#branch
-meas tran average_power avg supply_power from=515.625n to=8515.625n
+meas tran average_power avg supply_power from=$&quiet_start to=$&quiet_stop
 let power_mw = average_power * 1e3
 echo "power_mw = $&power_mw"
 wrdata adc_dc_codes.txt valid_probe d7_probe d6_probe d5_probe d4_probe d3_probe d2_probe d1_probe d0_probe

@@ -9,7 +9,7 @@ CYCLES = 32
 # Reset lasts long enough for the bias to settle after the DAC's switches first close.
 RESET_CYCLES = 80
 EDGE = 1e-9
-LEAD = 3e-9
+ADVANCE = 3e-9
 RIPPLE = 0.015
 
 # conversion 0 starts at the first rising clock edge after reset, which comes at (n + 0.5) periods
@@ -69,8 +69,8 @@ def trial_at_threshold(code, side):
 
 def point_time(conversion, code, point):
     if point == "az":
-        return START + conversion * CONVERSION + 7.5 * PERIOD - LEAD
-    return strobe_time(conversion, trial_at_threshold(code, point)) - LEAD
+        return START + conversion * CONVERSION + 7.5 * PERIOD - ADVANCE
+    return strobe_time(conversion, trial_at_threshold(code, point)) - ADVANCE
 
 
 def supply_events(schedule):

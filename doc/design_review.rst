@@ -110,7 +110,7 @@ the plan; rows 13 to 15 from a second reading of it.
      - track is low during reset, so S1 is open and its bootstrap capacitor charges before the
        first conversion; valid still waits for that whole conversion.
      - logic_check checks the outputs during reset; adc_dc starts with empty bootstrap capacitors
-       and prints first_code_error_lsb
+       and judges first_code_error_lsb in the row adc_first_code
    * - 15
      - The gain budget left out the array's own unit-source mismatch: about 125 units at code 253
        give 0.67 LSB at 3 sigma, bringing the total to 1.61 LSB.

@@ -27,35 +27,36 @@ reference, so the LSB does not move with resistor process or temperature.
 
 ## Results
 
-Figures from `signoff run signoff/skasegadc.toml` and `signoff sim` on the schematic netlists
+Figures from `signoff run signoff/skasegadc.toml` on the schematic netlists
 (every block as transistors, junction areas and estimated wire loads, no layout yet), with the
 logic in d_cosim. The limits are the specification's; the corners are those of
 signoff/skasegadc.limits.toml. The run that made each figure is named in the last column.
 
 | Row | Limit | Figure | Worst corner | Netlist | Run |
 |---|---|---|---|---|---|
-| dac_dnl | at most 0.6 LSB, monotonic, 20 mismatch samples | 0.260 LSB over the samples (0.131 LSB nominal) | typical samples (fast_cold nominal) | schematic | signoff run, 24 Dec 2026 |
-| dac_inl | at most 1.0 LSB, best fit | 0.304 LSB | fast_cold | schematic | signoff run, 24 Dec 2026 |
-| dac_inl_stretch | at most 0.5 LSB (stretch) | 0.304 LSB | fast_cold | schematic | signoff run, 24 Dec 2026 |
-| dac_settling | at most 45 ns | 28.7 ns | slow_hot | schematic | signoff run, 24 Dec 2026 |
-| iv_amp_phase_margin | at least 55 deg | 61.3 deg | fast_cold | schematic | signoff run, 24 Dec 2026 |
-| bias_amp_phase_margin | at least 55 deg | 72.5 deg | slow_hot | schematic | signoff run, 24 Dec 2026 |
-| autozero_phase_margin | at least 55 deg | 78.0 deg | slow_cold | schematic | signoff run, 24 Dec 2026 |
-| bias_startup | at most 10 us | 5.06 us | slow_hot | schematic | signoff run, 24 Dec 2026 |
-| dac_psrr | at least 30 dB at 1 MHz | 31.0 dB | slow_cold | schematic | signoff run, 24 Dec 2026 |
-| adc_dc_typical | at most 1 LSB | 1 LSB (218 read 219, 253 read 254) | typical | schematic, logic in d_cosim | signoff sim, 24 Dec 2026 |
-| adc_dc | at most 1 LSB | 1 LSB at each corner | all four | schematic, logic in d_cosim | signoff sim, 24 and 25 Dec 2026 |
-| adc_supply_ripple | at most 1 LSB of move | 1 LSB at each corner | all four | schematic, logic in d_cosim | signoff sim, 24 and 25 Dec 2026 |
-| adc_first_code (project row) | at most 1 LSB | 1 LSB (0 at the other three) | fast_cold | schematic, logic in d_cosim | signoff sim, 24 and 25 Dec 2026 |
-| power | at most 2.4 mW | 1.283 mW | typical | schematic, logic in d_cosim | signoff sim, 24 Dec 2026 |
+| dac_dnl | at most 0.6 LSB, monotonic, 20 mismatch samples | 0.260 LSB over the samples (0.131 LSB nominal) | typical samples (fast_cold nominal) | schematic | signoff run in .ci/run, 25 Dec 2026 |
+| dac_inl | at most 1.0 LSB, best fit | 0.304 LSB | fast_cold | schematic | signoff run in .ci/run, 25 Dec 2026 |
+| dac_inl_stretch | at most 0.5 LSB (stretch) | 0.304 LSB | fast_cold | schematic | signoff run in .ci/run, 25 Dec 2026 |
+| dac_settling | at most 45 ns | 28.7 ns | slow_hot | schematic | signoff run in .ci/run, 25 Dec 2026 |
+| iv_amp_phase_margin | at least 55 deg | 61.3 deg | fast_cold | schematic | signoff run in .ci/run, 25 Dec 2026 |
+| bias_amp_phase_margin | at least 55 deg | 72.5 deg | slow_hot | schematic | signoff run in .ci/run, 25 Dec 2026 |
+| autozero_phase_margin | at least 55 deg | 78.0 deg | slow_cold | schematic | signoff run in .ci/run, 25 Dec 2026 |
+| bias_startup | at most 10 us | 5.06 us | slow_hot | schematic | signoff run in .ci/run, 25 Dec 2026 |
+| dac_psrr | at least 30 dB at 1 MHz | 31.0 dB | slow_cold | schematic | signoff run in .ci/run, 25 Dec 2026 |
+| adc_dc_typical | at most 1 LSB | 1 LSB (218 read 219, 253 read 254) | typical | schematic, logic in d_cosim | signoff run in .ci/run, 25 Dec 2026 |
+| adc_dc | at most 1 LSB | 1 LSB at each corner | all four | schematic, logic in d_cosim | signoff run in .ci/run, 25 Dec 2026 |
+| adc_supply_ripple | at most 1 LSB of move | 1 LSB at each corner | all four | schematic, logic in d_cosim | signoff run in .ci/run, 25 Dec 2026 |
+| adc_first_code (project row) | at most 1 LSB | 1 LSB (0 at the other three) | fast_cold | schematic, logic in d_cosim | signoff run in .ci/run, 25 Dec 2026 |
+| power | at most 2.4 mW | 1.283 mW | typical | schematic, logic in d_cosim | signoff run in .ci/run, 25 Dec 2026 |
 | model_sndr, model_agreement | at least 39 dB; at most 0.5 LSB | not built | | | pending |
-| comparator_noise | stretch, no limit | 107.3 uV rms (.noise estimate) | slow_hot | schematic | signoff run, 24 Dec 2026 |
-| logic_bench | no failed check | 0 of 49954 checks failed | | RTL in Verilator | signoff run, 24 Dec 2026 |
-| logic_icarus_stretch | no failed check | 0 of 49954 checks failed | | RTL in Icarus | signoff run, 24 Dec 2026 |
-| logic_reset | no unknown output | 0 | | RTL in Icarus | signoff run, 24 Dec 2026 |
-| logic_routing | no violation | 0 | | routed sky130hd | signoff run, 24 Dec 2026 |
-| logic_slack_slow | at least 0 ns | 0.179 ns | ss_100C_1v60 | routed sky130hd | signoff run, 24 Dec 2026 |
-| logic_slack_fast | at least 0 ns | 0.182 ns | ff_n40C_1v95 | routed sky130hd | signoff run, 24 Dec 2026 |
+| comparator_noise | stretch, no limit | 107.3 uV rms (.noise estimate) | slow_hot | schematic | signoff run in .ci/run, 25 Dec 2026 |
+| logic_bench | no failed check | 0 of 49954 checks failed | | RTL in Verilator | signoff run in .ci/run, 25 Dec 2026 |
+| logic_icarus_stretch | no failed check | 0 of 49954 checks failed | | RTL in Icarus | signoff run in .ci/run, 25 Dec 2026 |
+| logic_reset | no unknown output | 0 | | RTL in Icarus | signoff run in .ci/run, 25 Dec 2026 |
+| logic_early_valid (project row) | no early valid | 0 | | RTL in Icarus | signoff run in .ci/run, 25 Dec 2026 |
+| logic_routing | no violation | 0 | | routed sky130hd | signoff run in .ci/run, 25 Dec 2026 |
+| logic_slack_slow | at least 0 ns | 0.179 ns | ss_100C_1v60 | routed sky130hd | signoff run in .ci/run, 25 Dec 2026 |
+| logic_slack_fast | at least 0 ns | 0.182 ns | ff_n40C_1v95 | routed sky130hd | signoff run in .ci/run, 25 Dec 2026 |
 
 At fast_cold the converter reads 2, 37, 91, 218 and 253 one code high, so its offset there is about
 half an LSB; at typical and slow_cold only 218 and 253 of the quiet inputs read high. The power row
@@ -142,13 +143,13 @@ and must fail iv_amp_phase_margin (22.6 deg at typical in a hand run of iv_loop)
 that moves a model figure and the layout fault wait for their parts and are pending.
 
 **Run time.** One adc_dc run at slow_hot was timed with `signoff sim` on 24 Dec 2026: 19 min 32 s
-of wall time and 19 min 24 s of CPU on one thread. The same bench took 15 min 49 s at slow_cold and 17 min 6 s at fast_cold (25 Dec 2026), so its four corners come to about 75 CPU-minutes. The other large share is dac_linearity:
-24 runs (four corners and 20 samples) of about 5 CPU-minutes each, because ngspice falls back to
-gmin stepping at nearly every one of the 256 operating points with the I-V converter's class AB
-output in the loop. With the remaining benches, the logic flow (about 2.5 minutes) and the two
-faults, a whole `make test` takes about 210 CPU-minutes, twice the plan's 105 CPU-minutes, and
-about 50 minutes of wall time on eight cores. The operating-point convergence of dac_linearity is
-the first thing to improve.
+of wall time and 19 min 24 s of CPU on one thread. The same bench took 15 min 49 s at slow_cold and
+17 min 6 s at fast_cold (25 Dec 2026), so its four corners come to about 75 CPU-minutes. Most of
+the rest is dac_linearity: 24 runs (four corners and 20 samples) of about 5 CPU-minutes each,
+because ngspice falls back to gmin stepping at nearly every one of the 256 operating points with
+the I-V converter's class AB output in the loop. The first whole `.ci/run` on a clean clone (25 Dec
+2026) took 225 CPU-minutes and 37 minutes of wall time on eight cores, over twice the plan's 105
+CPU-minutes. The operating-point convergence of dac_linearity is the first thing to improve.
 
 **Not run or not met.** No block is drawn or extracted yet, so every figure above is from the
 schematic netlists. Not yet run: the model bench and its parameter fit, 20 mismatch samples of

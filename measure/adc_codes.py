@@ -1,7 +1,5 @@
-import sys
-
 from measure.adc_schedule import read_schedule
-from measure.common import MeasureError, print_figure, read_columns, run_path
+from measure.common import MeasureError, print_figure, read_columns, run_command, run_path
 
 BITS = 8
 
@@ -78,8 +76,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except (MeasureError, ValueError) as error:
-        print(f"adc_codes: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "adc_codes", (MeasureError, ValueError))

@@ -1,6 +1,4 @@
-import sys
-
-from measure.common import MeasureError
+from measure.common import MeasureError, run_command
 
 LSB = 3.125e-3
 LOW_END = 0.5
@@ -151,8 +149,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"adc_schedule: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "adc_schedule")

@@ -1,4 +1,5 @@
 import os
+import sys
 
 
 class MeasureError(Exception):
@@ -37,3 +38,12 @@ def read_columns(path, columns):
 
 def print_figure(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def run_command(main, name, errors=(MeasureError,)):
+    """Runs main on the command line's arguments; a measurement error exits 1 with its message."""
+    try:
+        main(sys.argv[1:])
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

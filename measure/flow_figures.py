@@ -1,7 +1,6 @@
 import re
-import sys
 
-from measure.common import MeasureError, print_figure
+from measure.common import MeasureError, print_figure, run_command
 
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 SLACK = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?)\s*$")
@@ -45,8 +44,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"flow_figures: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "flow_figures")

@@ -1,8 +1,6 @@
-import sys
-
 import numpy
 
-from measure.common import MeasureError, print_figure, read_columns, run_path
+from measure.common import MeasureError, print_figure, read_columns, run_command, run_path
 
 CODES = 256
 
@@ -48,8 +46,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"linearity: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "linearity")

@@ -3,6 +3,9 @@ import numpy
 from measure.common import MeasureError, print_figure, read_columns, run_command, run_path
 
 CODES = 256
+VREF = 0.9
+IDEAL_LSB = VREF / 288
+HALF_UNITS = 127
 
 
 def linearity(levels):
@@ -27,6 +30,25 @@ def linearity(levels):
     }
 
 
+def half_gain_errors(levels):
+    """Each half's full-scale gain error in ideal LSB over its 127 switched units, positive when strong.
+
+    Words 0 to 127 are the PMOS half, which sources and pulls the output down as the word falls;
+    words 128 to 255 are the NMOS half. The half-units and the converter's offset cancel in each span.
+    """
+    levels = numpy.asarray(levels, dtype=float)
+    if levels.shape != (CODES,):
+        raise MeasureError(f"{levels.size} levels, wanted {CODES}")
+    if not numpy.all(numpy.isfinite(levels)):
+        raise MeasureError("a level is not a number")
+    p_span = levels[127] - levels[0]
+    n_span = levels[255] - levels[128]
+    return {
+        "p": p_span / IDEAL_LSB - HALF_UNITS,
+        "n": n_span / IDEAL_LSB - HALF_UNITS,
+    }
+
+
 def read_levels(path):
     rows = read_columns(path, 2)
     codes = [round(row[0]) for row in rows]
@@ -38,11 +60,16 @@ def read_levels(path):
 def main(arguments):
     if len(arguments) != 1:
         raise MeasureError("usage: python3 -m measure.linearity LEVELS_FILE")
-    result = linearity(read_levels(run_path(arguments[0])))
+    levels = read_levels(run_path(arguments[0]))
+    result = linearity(levels)
+    gain = half_gain_errors(levels)
     print_figure("dnl_max_lsb", float(numpy.max(numpy.abs(result["dnl"]))))
     print_figure("inl_max_lsb", float(numpy.max(numpy.abs(result["inl"]))))
     print_figure("lsb_mv", result["lsb"] * 1e3)
     print_figure("monotonic", 1 if result["monotonic"] else 0)
+    print_figure("gain_p_error_lsb", gain["p"])
+    print_figure("gain_n_error_lsb", gain["n"])
+    print_figure("gain_error_max_lsb", max(abs(gain["p"]), abs(gain["n"])))
 
 
 if __name__ == "__main__":

@@ -62,10 +62,17 @@ test: all unit signoff
 unit:
 	python3 -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed when both are done.
 signoff: all
-	status=0; \
+	mkdir -p $(BUILD)/logs
+	status=0; pids=""; \
 	for configuration in $(CONFIGURATIONS); do \
-		signoff run $$configuration || status=1; \
+		signoff run $$configuration > $(BUILD)/logs/$$(basename $$configuration .toml).log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for configuration in $(CONFIGURATIONS); do \
+		cat $(BUILD)/logs/$$(basename $$configuration .toml).log; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
@@ -74,3 +81,11 @@ signoff: all
 .PHONY: adc-typical
 adc-typical: all
 	signoff sim signoff/skasegadc.toml adc_dc --corner typical
+
+# records too long for CI, written under doc/ with their failures
+.PHONY: crossings adc-mismatch
+crossings: all
+	python3 -m measure.crossings doc/crossings.md
+
+adc-mismatch: all
+	python3 -m measure.adc_mismatch doc/adc_mismatch.md

@@ -87,11 +87,15 @@ def write_record(path, corners, results, started):
         lines += output or ["(no output)"]
         lines.append("```")
         misses += [f"{corner}: {line}" for line in output if line.startswith("row ") and ", met " not in line]
+    unread = [f"{bench} at {corner}" for corner, benches, _, output in results
+              for bench in benches if not ran(bench, corner, output)]
     lines += ["", "## Misses", ""]
-    lines += [f"- {miss}" for miss in misses] or ["None: every row met at every case that ran."]
+    lines += [f"- {miss}" for miss in misses] or ["No row was missed in the runs that gave figures."]
+    lines += ["", "## Runs without figures", ""]
+    lines += [f"- {run}" for run in unread] or ["None."]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    return misses
+    return misses, unread
 
 
 def main(arguments):
@@ -102,9 +106,7 @@ def main(arguments):
     workers = int(os.environ.get("JOBS", os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(run_job, jobs(corners)))
-    misses = write_record(arguments[0], corners, results, started)
-    failed = [f"{bench} at {corner}" for corner, benches, _, output in results
-              for bench in benches if not ran(bench, corner, output)]
+    misses, failed = write_record(arguments[0], corners, results, started)
     print(f"crossings: {len(results)} cases, {len(misses)} rows missed, written to {arguments[0]}")
     if failed:
         raise MeasureError(f"no figures from {', '.join(failed)}")

@@ -89,3 +89,16 @@ crossings: all
 
 adc-mismatch: all
 	python3 -m measure.adc_mismatch doc/adc_mismatch.md
+
+# both DAC halves drawn with klayout.db, and the schematic copies without estimated wire loads for LVS
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := dac_p_half dac_n_half
+
+.PHONY: layout layout-plots
+layout: layout/dac_layout.py $(addprefix cells/,$(addsuffix .spice,$(LAYOUT_CELLS)))
+	mkdir -p $(BUILD)/layout/schematic
+	$(PYTHON_EXE) layout/dac_layout.py $(BUILD)/layout
+	for cell in $(LAYOUT_CELLS); do grep -v '^cwire_' cells/$$cell.spice > $(BUILD)/layout/schematic/$$cell.spice; done
+
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout doc/plots

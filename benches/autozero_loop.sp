@@ -1,4 +1,4 @@
-autozero_loop: preamplifier loop gain with az closed, sampling capacitor and switches as load
+autozero_loop: preamplifier loop gain with az closed, sampling capacitor, switches and converter as load
 * supplies, reference and amplifier bias
 vsupply vdd 0 {vdd}
 vreference reference 0 0.9
@@ -6,11 +6,26 @@ rreference reference vref 100
 ibias vdd ibias 10u
 xbias vdd 0 vref ibias vbp vbpc vbn vbnc vnamp bias
 
-* converter at word 127 drives the dac side of the sampling capacitor
-idac sum 0 -0.5u
-rdac sum 0 100meg
-cdac sum 0 1p
+* word 127, decoded into the 58 select nets
+vcode code 0 127
+.include $ROOT/build/dac/select_sweep.inc
+
+* dac halves and converter, wired as in the core
+xdac_p vdd 0 sum vbp vbpc p_out_sel7 p_out_sel6 p_out_sel5 p_out_sel4 p_out_sel3 p_out_sel2
++ p_out_sel1 p_out_sel0 p_seg_sel7 p_seg_sel6 p_seg_sel5 p_seg_sel4 p_seg_sel3 p_seg_sel2 p_seg_sel1
++ p_seg_sel0 p_dump_sel7 p_dump_sel6 p_dump_sel5 p_dump_sel4 p_dump_sel3 p_dump_sel2 p_dump_sel1
++ p_dump_sel0 p_fine3 p_fine2 p_fine1 p_fine0 p_half_on dac_p_half
+xdac_n vdd 0 sum vbn vbnc n_out_sel7 n_out_sel6 n_out_sel5 n_out_sel4 n_out_sel3 n_out_sel2
++ n_out_sel1 n_out_sel0 n_seg_sel7 n_seg_sel6 n_seg_sel5 n_seg_sel4 n_seg_sel3 n_seg_sel2 n_seg_sel1
++ n_seg_sel0 n_dump_sel7 n_dump_sel6 n_dump_sel5 n_dump_sel4 n_dump_sel3 n_dump_sel2 n_dump_sel1
++ n_dump_sel0 n_fine3 n_fine2 n_fine1 n_fine0 n_half_on dac_n_half
 xiv vdd 0 sum vref vdac vnamp iv_converter
+
+* routing between the blocks, as in the core
+cwire_vdac vdac 0 40f
+cwire_sum sum 0 30f
+cwire_vref vref 0 60f
+cwire_vnamp vnamp 0 60f
 
 * input source impedance as in the converter bench
 vinput input 0 0.9
@@ -21,9 +36,13 @@ rinput input vin 1k
 vtest test 0 0.9 ac 1
 rtest test vref_compare 100
 
-vtrack track 0 {vdd}
-vaz az 0 {vdd}
-vstrobe strobe 0 0
+* controls through the logic's drive
+vtrack track_source 0 {vdd}
+rtrack track_source track 100
+vaz az_source 0 {vdd}
+raz az_source az 100
+vstrobe strobe_source 0 0
+rstrobe strobe_source strobe 100
 xsample vdd 0 vin vdac top track sample_hold
 xcompare vdd 0 top vref_compare sum vnamp az strobe dout comparator
 cdout dout 0 10f

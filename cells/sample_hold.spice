@@ -59,7 +59,7 @@ xconnect_hold connect gate boost_bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 * boost capacitor onto the source
 xlift boost_bottom gate source vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* switch pair, 10 um keeps s1 and s2 under 130 Ohm at every corner
+* switch pair, 10 um keeps s1 and s2 under 135 Ohm at every corner
 * The pfet is lvt, which conducts above about 0.8 V.
 xpass_n source gate drain vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpass_p source off drain vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58

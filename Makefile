@@ -5,7 +5,7 @@ IVERILOG := iverilog -g2012 -Wno-sensitivity-entire-vector -Wno-sensitivity-enti
 
 .PHONY: all dac-patterns cosim clean
 
-all: dac-patterns cosim adc-dc-stimulus
+all: dac-patterns cosim adc-dc-stimulus layout
 
 dac-patterns: $(BUILD)/dac/select_sweep.inc
 

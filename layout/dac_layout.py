@@ -5,6 +5,9 @@ import klayout.db as db
 
 # device sizes in um, as in cells/dac_p_half.spice and cells/dac_n_half.spice
 # (width, length); a multi-finger device keeps the total width
+# The kit's models change a device's current with its finger width, so the bias's
+# mirror references must be fingers of the source units' width (10 um in the P half,
+# 2 um in the N half). Single wide references move every level by 3 % and 15 %.
 SIZES = {
     "p": {
         "source": (80, 8),

@@ -18,6 +18,8 @@ Both halves share one floorplan. From bottom to top:
 
 The mirror line decaps, the half-unit source and, in the P half, the dump_low decap and the 75 um res_high_po_0p35 filter lie left of the array under the steering columns. An outer substrate ring carries vss, and an inner ring around the sources carries vdd (n-tap, P half) or vss (p-tap, N half). More taps run along every channel, between the cascodes, beside each decap and over the driver nfets, so that no diffusion lies more than 15 um from a tap of its kind.
 
+Each coarse source is drawn as eight fingers of 10 um by 8 um in the P half and eight of 2 um by 10 um in the N half, its cascode as four fingers (10 um and 4 um) and each divider unit as two (4 um and 8 um). LVS compares the total width of parallel fingers, but the extracted netlist keeps each finger, and the kit's models give a narrow finger another current than a wide device of the same W/L. The bias's P reference, replica and N diode therefore have to be fingers of the same width as the source units, or the extracted halves' levels leave the schematic's (doc/notes/dac-source-finger-width.md).
+
 | Cell | Width x height (um) | Devices matched |
 |---|---|---|
 | dac_p_half | 242.5 x 118.9 | 269 |
@@ -37,5 +39,17 @@ The schematic copies in build/layout/schematic/ are the cells without their esti
 `signoff run signoff/skasegadc_dac.toml --only drawn` on 25 Dec 2026 found no DRC error in KLayout or in Magic in either half, and netgen matched both halves to their schematics. Magic's extraction gave 4313 fF of wiring capacitance in dac_p_half and 1292 fF in dac_n_half, most of it between vdd and vss (3.05 pF in the P half, largely its n-well). The summing node carries 73 fF in the P half and 52 fF in the N half (4 fF and 1 fF of it to segment), and vb carries 255 fF to vdd in the P half and 205 fF to vss in the N half.
 
 The planted fault tests/faults/layout_dropped_via.patch drops the second via under every cascode's source bar, and LVS fails on both halves.
+
+Operating points at eleven words, with the bias and the I-V converter as schematics, were compared between the schematic and the extracted halves (output level in LSB, extracted minus schematic). The rows with single references use the bias as it stands. In the rows with fingered references the extracted halves run with a copy of the bias whose reference, replica and N diode are fingers of the source units' width, against the schematic halves with the bias as it stands. cells/bias.spice does not carry that change yet. With the same copy of the bias, adc_dc at slow_hot on the extracted halves converted the eight quiet inputs within 1 LSB (253 read 254, the others exactly) and moved by at most 1 LSB under the supply ripple, where the single references had read +4 at code 2, +3 at 37, +1 at 91, +7 at 164, +16 at 218 and +2 at 253.
+
+| Word | 0 | 2 | 16 | 37 | 91 | 127 | 128 | 164 | 218 | 253 | 255 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_hot, single references | -4.43 | -4.36 | -3.87 | -3.12 | -1.25 | 0.00 | 0.00 | -5.30 | -13.23 | -18.37 | -18.67 |
+| slow_hot, fingered references | 0.02 | 0.01 | 0.02 | 0.03 | 0.02 | 0.02 | 0.06 | 0.07 | 0.06 | 0.06 | 0.05 |
+| typical, single references | -5.26 | -5.19 | -4.60 | -3.73 | -1.50 | 0.00 | 0.00 | -4.50 | -11.27 | -15.68 | -15.95 |
+| typical, fingered references | 0.02 | 0.01 | 0.02 | 0.01 | 0.01 | 0.02 | 0.06 | 0.07 | 0.07 | 0.06 | 0.05 |
+| fast_hot, fingered references | 0.04 | 0.09 | 0.04 | 0.13 | 0.10 | 0.02 | 0.04 | 0.05 | 0.05 | 0.04 | 0.03 |
+
+The extracted halves slow a transient run about twofold. dac_step at typical, run in ngspice on one thread, took 34 and 39 s of CPU in two runs on the extracted halves against 16 and 20 s on the schematic ones, with nearly the same number of time points (2142 against 2147). Merging each group of parallel fingers into one instance with m, all capacitors kept, took 13 to 18 s and moved out_high by 9 uV and the settling time by 0.2 ns. Removing the 3.3 pF between vdd and vss of both halves, the capacitors under 0.1 fF, or every capacitor took 27 to 38 s, a difference no larger than the spread of repeated runs on the shared machine. The cost is the number of transistor instances (404 in dac_p_half and 455 in dac_n_half against 269 and 315 devices in the schematics), not the parasitic capacitors. adc_dc at slow_hot with the fingered bias took 25.6 minutes on the extracted halves and 17.9 minutes with the fingers merged (two runs side by side on the shared machine), with the same 32 codes. Since copies made with m share one mismatch draw, a merged netlist suits only runs without mismatch samples.
 
 A hand run of dac_psrr on the extracted halves, with bias, I-V converter and sample-and-hold as schematics, read 35.9 dB at typical (word 0 worst) and 17.3 dB at fast_hot, where the limit is 30 dB. The other corners were not run on the extracted halves.

@@ -1,4 +1,10 @@
 dac_psrr
+* The drawn configuration lists only the DAC halves, so the deck brings the other blocks
+* itself; where they are listed cells, signoff drops these copies.
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/iv_converter.spice
+.include $ROOT/cells/sample_hold.spice
+
 * supplies, reference and amplifier bias
 vsupply supply 0 {vdd}
 vripple vdd supply dc 0 ac 1

@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification before any circuit was drawn, and each fault below was
 shown with a concrete case. The table keeps the failing case, its severity, the fix that the design
 now carries, and the bench or test that shows the fix. Rows 1 to 12 come from the first review of
-the plan; rows 13 to 15 from a second reading of it.
+the plan; rows 13 to 15 from a second reading of it. Rows 16 to 25 come from the review of the first
+cut, its runs at the range's crossings and the drawing of the DAC halves; where a row's fix is still
+open, signoff/pending carries it with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +119,83 @@ the plan; rows 13 to 15 from a second reading of it.
      - medium
      - Unit sources are sized for 1.2 % current mismatch, bringing the total to about 1.47 LSB.
      - dac_linearity mismatch samples; 20 mismatch samples of adc_dc (make target, not built yet)
+   * - 16
+     - dac_psrr at 1.62 V read 18.0 dB at fast process and 85 C, 24.3 dB at fast process and -20 C
+       and 25.2 dB at typical process and 85 C. The cascode biases come from fixed-current diodes
+       and a resistor drop, so they follow neither the unit current nor the thresholds, and both
+       halves leave saturation at low supply unless the process is slow.
+     - high
+     - The locked limits gained the corner fast_hot. Open: cascode biases from a replica of the
+       source stack, fed by a current that follows the unit current.
+     - dac_psrr and the project row dac_saturation_margin at every corner; make crossings
+   * - 17
+     - The 20 mismatch samples of dac_linearity give a best-fit LSB 0.31 % under VREF/288 with
+       0.42 % rms spread, 1.57 LSB at 3 sigma at codes 2 and 253. The feedback-to-bias resistor
+       ratio alone spreads by 0.41 % rms through the heads of its short units, and no row saw a
+       gain error.
+     - high
+     - dac_linearity prints each half's full-scale gain error; the project rows dac_gain_error
+       (0.1 % systematic, every corner) and dac_gain_spread_p and _n (0.2 % rms, 3 sigma over 20
+       samples) judge it. Open: wider and longer resistor units with fewer heads, and a reference
+       and replica of several coarse-source copies.
+     - dac_gain_error, dac_gain_spread_p, dac_gain_spread_n; make adc-mismatch
+   * - 18
+     - adc_dc at slow_cold read 253 as 254: the NMOS half runs 0.4 % short and the PMOS half 0.16 %.
+     - medium
+     - As row 17, systematic part.
+     - dac_gain_error at every corner; adc_dc
+   * - 19
+     - About 3.8 % of the I-V converter's offset reaches the thresholds, and its m= copies share one
+       mismatch draw, so a mismatch run misstates the offset.
+     - medium
+     - Open: a smaller converter offset and repeated instances for every matched device.
+     - make adc-mismatch
+   * - 20
+     - dac_linearity read the saturation margin from @m of cell devices, which an extracted netlist
+       renumbers, so every DAC row would fail on the drawn halves.
+     - high
+     - Open: margins from node voltages and probe devices of the deck's own.
+     - dac_linearity on the extracted halves
+   * - 21
+     - CI took 33 to 37 minutes: gmin stepping at each of dac_linearity's points, adc_dc started
+       last, the configurations in series.
+     - medium
+     - The lock lists the longest rows first, and make test starts both configurations side by
+       side. Open: dac_linearity still falls back to gmin stepping.
+     - the timed clean-clone .ci/run in the README
+   * - 22
+     - autozero_loop and comparator_decision stood an ideal current source, 100 MOhm and 1 pF in
+       for the DAC halves; comparator_noise tied sum to the reference through 100 Ohm;
+       bias_startup loaded the halves with ideal 0.9 V sources.
+     - medium
+     - Each of the four benches now has the real DAC halves, bias and I-V converter, and
+       comparator_noise includes the summing node's noise. comparator_decision runs under the
+       project rows comparator_decision and comparator_decision_time.
+     - the four benches at every corner in CI
+   * - 23
+     - comparator_decision with the real DAC showed the P half-unit at 0.658 uA and the N half-unit
+       at 0.380 uA against 0.5 uA, about 0.15 LSB of converter offset at every corner: the
+       half-units are narrow devices whose current the kit's models do not scale from the coarse
+       source's.
+     - medium
+     - Open: half-units built from fingers of the coarse source's width.
+     - comparator_decision's level figures; adc_dc
+   * - 24
+     - The first drawn halves converted every code off its input on the extracted netlist (+16 at
+       code 218 at slow_hot) while LVS passed: the sources are drawn as narrow fingers and the bias
+       references are single wide devices, and the kit's models give a narrow finger another current
+       at the same W/L (P half +3.3 %, N half -14.4 %).
+     - high
+     - Open: bias references and half schematics as fingers of the drawn width. Until then the
+       converter's rows run on the schematic halves, and the drawn configuration judges dac_psrr on
+       the extracted halves.
+     - doc/notes/dac-source-finger-width.md; adc_dc on the extracted halves
+   * - 25
+     - The layout's own review: Magic's latch-up rules found diffusion over 15 um from a tap in
+       both halves, the buffers' pin pads came within 0.12 um of the cells' own li, and a supply
+       riser's via pad shorted a switch gate to vdd.
+     - medium
+     - Tap strips along every channel, beside the decaps and between the cascodes; bare mcon on
+       the buffers' pins; the riser moved between the rings.
+     - skasegadc_dac drawn checks (DRC in KLayout and Magic, LVS) in CI; the planted fault
+       layout_dropped_via

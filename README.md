@@ -27,44 +27,35 @@ reference, so the LSB does not move with resistor process or temperature.
 
 ## Results
 
-Figures from `signoff run signoff/skasegadc.toml` on the schematic netlists
-(every block as transistors, junction areas and estimated wire loads, no layout yet), with the
-logic in d_cosim. The limits are the specification's; the corners are those of
-signoff/skasegadc.limits.toml. The run that made each figure is named in the last column.
+Every row of both configurations at every corner is in doc/results.md, written by
+measure/results.py from the values of the clean-clone `.ci/run` of 25 Dec 2026 (commit eea7b4b,
+`signoff run` of both configurations). All figures there are from the schematic netlists (every
+block as transistors, junction areas and estimated wire loads, the logic in d_cosim), except the
+drawn configuration's dac_psrr, which is from the extracted DAC halves. The main rows:
 
-| Row | Limit | Figure | Worst corner | Netlist | Run |
-|---|---|---|---|---|---|
-| dac_dnl | at most 0.6 LSB, monotonic, 20 mismatch samples | 0.260 LSB over the samples (0.131 LSB nominal) | typical samples (fast_cold nominal) | schematic | signoff run in .ci/run, 25 Dec 2026 |
-| dac_inl | at most 1.0 LSB, best fit | 0.304 LSB | fast_cold | schematic | signoff run in .ci/run, 25 Dec 2026 |
-| dac_inl_stretch | at most 0.5 LSB (stretch) | 0.304 LSB | fast_cold | schematic | signoff run in .ci/run, 25 Dec 2026 |
-| dac_settling | at most 45 ns | 28.7 ns | slow_hot | schematic | signoff run in .ci/run, 25 Dec 2026 |
-| iv_amp_phase_margin | at least 55 deg | 61.3 deg | fast_cold | schematic | signoff run in .ci/run, 25 Dec 2026 |
-| bias_amp_phase_margin | at least 55 deg | 72.5 deg | slow_hot | schematic | signoff run in .ci/run, 25 Dec 2026 |
-| autozero_phase_margin | at least 55 deg | 78.0 deg | slow_cold | schematic | signoff run in .ci/run, 25 Dec 2026 |
-| bias_startup | at most 10 us | 5.06 us | slow_hot | schematic | signoff run in .ci/run, 25 Dec 2026 |
-| dac_psrr | at least 30 dB at 1 MHz | 31.0 dB | slow_cold | schematic | signoff run in .ci/run, 25 Dec 2026 |
-| adc_dc_typical | at most 1 LSB | 1 LSB (218 read 219, 253 read 254) | typical | schematic, logic in d_cosim | signoff run in .ci/run, 25 Dec 2026 |
-| adc_dc | at most 1 LSB | 1 LSB at each corner | all four | schematic, logic in d_cosim | signoff run in .ci/run, 25 Dec 2026 |
-| adc_supply_ripple | at most 1 LSB of move | 1 LSB at each corner | all four | schematic, logic in d_cosim | signoff run in .ci/run, 25 Dec 2026 |
-| adc_first_code (project row) | at most 1 LSB | 1 LSB (0 at the other three) | fast_cold | schematic, logic in d_cosim | signoff run in .ci/run, 25 Dec 2026 |
-| power | at most 2.4 mW | 1.283 mW | typical | schematic, logic in d_cosim | signoff run in .ci/run, 25 Dec 2026 |
-| model_sndr, model_agreement | at least 39 dB; at most 0.5 LSB | not built | | | pending |
-| comparator_noise | stretch, no limit | 107.3 uV rms (.noise estimate) | slow_hot | schematic | signoff run in .ci/run, 25 Dec 2026 |
-| logic_bench | no failed check | 0 of 49954 checks failed | | RTL in Verilator | signoff run in .ci/run, 25 Dec 2026 |
-| logic_icarus_stretch | no failed check | 0 of 49954 checks failed | | RTL in Icarus | signoff run in .ci/run, 25 Dec 2026 |
-| logic_reset | no unknown output | 0 | | RTL in Icarus | signoff run in .ci/run, 25 Dec 2026 |
-| logic_early_valid (project row) | no early valid | 0 | | RTL in Icarus | signoff run in .ci/run, 25 Dec 2026 |
-| logic_routing | no violation | 0 | | routed sky130hd | signoff run in .ci/run, 25 Dec 2026 |
-| logic_slack_slow | at least 0 ns | 0.179 ns | ss_100C_1v60 | routed sky130hd | signoff run in .ci/run, 25 Dec 2026 |
-| logic_slack_fast | at least 0 ns | 0.182 ns | ff_n40C_1v95 | routed sky130hd | signoff run in .ci/run, 25 Dec 2026 |
+| Row | Limit | Figure | Worst corner | Netlist |
+|---|---|---|---|---|
+| adc_dc | at most 1 LSB | 1 LSB at four corners, 2 LSB at fast_hot (missed, pending) | fast_hot | schematic |
+| adc_supply_ripple | at most 1 LSB | 1 LSB at every corner | all five | schematic |
+| power | at most 2.4 mW | 1.283 mW | typical | schematic |
+| dac_dnl | at most 0.6 LSB, 20 samples | 0.260 LSB | typical samples | schematic |
+| dac_inl | at most 1 LSB | 0.30 LSB at four corners, 2.06 LSB at fast_hot (missed, pending) | fast_hot | schematic |
+| dac_settling | at most 45 ns | 30.4 ns | fast_hot | schematic |
+| iv, bias and auto-zero phase margins | at least 55 deg | 59.3, 72.4 and 78.0 deg | fast_hot, fast_hot, slow_cold | schematic |
+| bias_startup | at most 10 us | 5.49 us | fast_hot | schematic |
+| dac_psrr | at least 30 dB | 31.0 dB at four corners, 18.0 dB at fast_hot (missed, pending) | fast_hot | schematic |
+| dac_psrr (drawn configuration) | at least 30 dB | 30.9 dB at four corners, 17.3 dB at fast_hot (missed, pending) | fast_hot | extracted DAC halves |
+| dac_gain_error (project row) | at most 0.127 LSB | 0.58 to 1.15 LSB, 4.58 LSB at fast_hot (missed, pending) | fast_hot | schematic |
+| dac_gain_spread_p, _n (project rows) | at most 0.76 LSB, 3 sigma | 1.36 and 1.34 LSB (missed, pending) | typical samples | schematic |
+| comparator_decision, _time (project rows) | no error; at most 12 ns | 0 errors; 0.98 ns | slow_cold | schematic |
+| comparator_noise | stretch, no limit | 132.5 uV rms, a .noise estimate with the summing node's noise | slow_hot | schematic |
+| logic rows | no failure or violation, no negative slack | 0 failures, 0 violations, slack 0.179 ns slow and 0.182 ns fast | | RTL, routed sky130hd |
 
-At fast_cold the converter reads 2, 37, 91, 218 and 253 one code high, so its offset there is about
-half an LSB; at typical and slow_cold only 218 and 253 of the quiet inputs read high. The power row
-is judged at typical only; the same runs read 1.018 mW at slow_hot, 1.096 mW at slow_cold and 1.601
-mW at fast_cold.
-
-Rows that are not met or not built yet are listed, with their figures and reasons, in
-signoff/pending, which `make test` prints.
+The fast_hot misses come from the DAC's cascode biases, which are fixed-current diodes and a
+resistor drop and leave the sources short of headroom at 1.62 V with fast devices and 85 C; the
+gain rows miss through the short resistor units and the single-device mirror references. Both
+reworks are open in signoff/pending, with the model rows, the crossings and the converter's
+mismatch record.
 
 ## Tools
 
@@ -76,55 +67,90 @@ The project needs these tools, all of which are on the machine kind it is develo
 | ngspice 45 with d_cosim | every transistor bench; the logic runs inside it through Verilator |
 | Verilator, Icarus Verilog | the d_cosim library, logic_check (Verilator), logic_icarus and logic_reset (Icarus) |
 | OpenROAD flow scripts, Yosys | logic_flow, the stock sky130hd flow of adc_logic |
-| sky130A under PDK_ROOT | device models and the sky130_fd_sc_hd cells |
+| KLayout's Python module (klayout.db) | layout/dac_layout.py, which draws both DAC halves; `.ci/run` installs the PyPI package klayout where the machine's $PYTHON_EXE lacks it |
+| Magic, netgen | DRC, extraction and LVS of the drawn halves, run by signoff |
+| sky130A under PDK_ROOT | device models, the sky130_fd_sc_hd cells and their GDS |
 | Python 3 with NumPy and pytest | the measurement code and its tests |
 
 ## Use
 
 From a fresh clone, the main job converts the eight code-centre inputs on transistors at the
-typical corner and prints each code against its ideal value (about 21 minutes on one core):
+typical corner and prints each code against its ideal value (about 20 minutes on one core):
 
     make adc-typical
 
-The tests (unit tests of the measurement code, then `signoff run` on each configuration in
-signoff/, then the open items) run with:
+The tests (unit tests of the measurement code, then `signoff run` on both configurations in
+signoff/ side by side, then the open items) run with:
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`. Other targets:
+
+| Target | What it does |
+|---|---|
+| make layout | draws both DAC halves into build/layout/ |
+| make layout-plots | renders doc/plots/dac_p_half_layout.png and dac_n_half_layout.png |
+| make crossings | runs each block's shortest benches at the range's crossings (verif/crossings.toml) and writes doc/crossings.md |
+| make adc-mismatch | runs adc_dc at typical over its nominal run and 20 mismatch samples and writes doc/adc_mismatch.md |
 
 ## Layout of the project
 
 | Path | Content |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; adc_core.spice joins them and is included by benches |
+| layout/ | dac_layout.py, the klayout.db script that draws both DAC halves, and its plot generator |
 | rtl/ | adc_logic and its parts in SystemVerilog, and the d_cosim wrapper adc_logic_cosim |
 | model/ | the real-number model of the analog part |
-| verif/ | logic_check, logic_reset, and dac_patterns, which writes the DAC benches' select patterns from the decoder |
+| verif/ | logic_check, logic_reset, dac_patterns (the DAC benches' select patterns from the decoder), and the crossings' corners |
 | benches/ | ngspice decks named after the specification's figures, and the adc_dc schedule |
-| measure/ | measurement code (linearity, codes, schedule, flow figures) |
+| measure/ | measurement code (linearity and gain, codes, schedule, flow figures) and the record writers |
 | flow/ | the OpenROAD flow configuration, constraints and slack report |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | both sign-off configurations, the locked limits and the open items |
 | tests/ | unit tests; tests/faults holds the planted faults |
-| doc/ | the design review and a note for each design failure met |
+| doc/ | the design review, a note for each design failure met, the layout plots and the written records |
+
+## Layout
+
+Both DAC halves are drawn by layout/dac_layout.py as shapes on the kit's layers, with the select
+buffers placed from the kit's GDS; layout/README.md gives the floorplan. The eight coarse sources
+form a common-centroid array of four rows in which each source has one two-finger unit a row,
+point-symmetric about the array's centre, with dummy gates at the row ends. The divider's 16 units
+are interdigitated about their centre, and the switches and their drivers stand in a row toward sum.
+
+| Cell | Size (um) | DRC (KLayout, Magic) | LVS |
+|---|---|---|---|
+| dac_p_half | 242.5 x 118.9 | 0, 0 | match, 269 devices |
+| dac_n_half | 278.5 x 79.5 | 0, 0 | match, 315 devices |
+
+![dac_p_half](doc/plots/dac_p_half_layout.png)
+![dac_n_half](doc/plots/dac_n_half_layout.png)
+
+The drawn halves are judged in signoff/skasegadc_dac.toml (kind analog): DRC, LVS, extraction
+(capacitance only) and dac_psrr on the extracted halves at the five corners, with the bias, I-V
+converter and sample-and-hold as schematics. signoff/skasegadc.toml still simulates the schematic
+halves, because the extracted sources are narrow fingers while the bias's mirror references are
+single wide devices, and the kit's models give a narrow finger another current at the same W/L
+(doc/notes/dac-source-finger-width.md): with the extracted halves, adc_dc at slow_hot read code
+218 as 234.
 
 ## Verification
 
 Every transistor row of the specification has a bench in benches/, and `signoff run` runs each at
-the four corners of the limits file: typical (tt, 1.8 V, 27 C), slow_hot (ss, 1.62 V, 85 C, high
-resistors and capacitors), slow_cold (ss, 1.62 V, -20 C, low resistors) and fast_cold (ff, 1.98 V,
--20 C, low resistors and capacitors). dac_linearity also runs 20 mismatch samples at typical for
-dac_dnl. The model rows have no bench yet and are pending.
+the five locked corners: typical (tt, 1.8 V, 27 C), slow_hot (ss, 1.62 V, 85 C, high resistors and
+capacitors), slow_cold (ss, 1.62 V, -20 C, low resistors), fast_cold (ff, 1.98 V, -20 C, low
+resistors and capacitors) and fast_hot (ff, 1.62 V, 85 C, low resistors and capacitors).
+dac_linearity also runs 20 mismatch samples at typical for dac_dnl and the gain spread rows.
 
 | Bench | What it does | Prints |
 |---|---|---|
-| dac_linearity | 256 operating points of both DAC halves and the I-V converter, select patterns written by the SystemVerilog decoder | dnl_max_lsb, inl_max_lsb, each source's saturation margin |
+| dac_linearity | 256 operating points of both DAC halves, the bias and the I-V converter, select patterns written by the SystemVerilog decoder | dnl_max_lsb, inl_max_lsb, each half's full-scale gain error, each coarse source's saturation margin |
 | dac_step | full-scale DAC step into the sampling capacitor | settle_ns, the summing node's excursion |
 | dac_psrr | AC on vdd at 1 MHz at words 0, 127, 128 and 255 | psrr_db, and each word's rejection |
-| iv_loop, bias_loop, autozero_loop | loop gain broken inside the real loop with its real loads | pm_deg, unity-gain frequency |
-| bias_startup | 1 us supply ramp | startup_us to 1 % of the final current |
-| comparator_noise | .noise of the preamplifier, an estimate | noise_uv_rms |
-| comparator_decision | a small overdrive through auto-zero and strobe | decision_errors, t_decision_ns |
+| iv_loop, bias_loop, autozero_loop | loop gain broken inside the real loop with its real loads; autozero_loop has the real DAC halves | pm_deg, unity-gain frequency |
+| bias_startup | 1 us supply ramp with adc_core, each half at full scale into the I-V converter | startup_us to 1 % of the final current |
+| comparator_noise | .noise of the preamplifier at its trip point with the real bias, DAC halves and I-V converter on sum, an estimate | noise_uv_rms |
+| comparator_decision | adc_core with a 1 LSB overdrive either side of levels 127 and 129, the DAC changing half | decision_errors, t_decision_ns |
+| switch_resistance | on-resistance of S1 and S2 over 0.5 V to 1.3 V after their bootstrap capacitors charge | ron_max_ohm |
 | adc_dc | the whole converter with the logic in d_cosim, input through 1 kOhm, eight quiet conversions and 24 under supply edges | code_error_max_lsb, code_move_max_lsb, first_code_error_lsb, power_mw |
 | logic_check, logic_icarus | all 256 code-centre inputs and both over-range inputs around the model, with the DAC word's sequence and timing | failures, checks |
 | logic_reset | release from unknown state in Icarus | unknown_outputs, early_valid |
@@ -136,23 +162,23 @@ thresholds, in both polarities; code_move_max_lsb is the worst move against the 
 quiet code. The bench starts with the sampling switches' bootstrap capacitors empty, and the
 first valid code after reset is judged in the project's row adc_first_code.
 
-Two faults are planted by `signoff run` in a copy of the project: tests/faults/dac_word_is_trial.patch
-drives the DAC with the trial word instead of the trial minus one and must fail logic_bench, and
-tests/faults/iv_feedback_capacitor_missing.patch removes the I-V converter's indirect compensation
-and must fail iv_amp_phase_margin (22.6 deg at typical in a hand run of iv_loop). The circuit fault
-that moves a model figure and the layout fault wait for their parts and are pending.
+Three faults are planted by `signoff run` in a copy of the project, and the CI run above caught all
+three: tests/faults/dac_word_is_trial.patch drives the DAC with the trial word instead of the trial
+minus one and must fail logic_bench; tests/faults/iv_feedback_capacitor_missing.patch removes the
+capacitor across the I-V converter's feedback resistor and must fail iv_amp_phase_margin (22.6 deg
+at typical in a hand run of iv_loop); tests/faults/layout_dropped_via.patch drops the second via
+under every cascode's source bar in the layout script and must fail LVS of the drawn halves. The
+circuit fault that moves a model figure waits for the model and is pending.
 
-**Run time.** One adc_dc run at slow_hot was timed with `signoff sim` on 24 Dec 2026: 19 min 32 s
-of wall time and 19 min 24 s of CPU on one thread. The same bench took 15 min 49 s at slow_cold and
-17 min 6 s at fast_cold (25 Dec 2026), so its four corners come to about 75 CPU-minutes. Most of
-the rest is dac_linearity: 24 runs (four corners and 20 samples) of about 5 CPU-minutes each,
-because ngspice falls back to gmin stepping at nearly every one of the 256 operating points with
-the I-V converter's class AB output in the loop. The first whole `.ci/run` on a clean clone (25 Dec
-2026) took 225 CPU-minutes and 37 minutes of wall time on eight cores, over twice the plan's 105
-CPU-minutes. The operating-point convergence of dac_linearity is the first thing to improve.
+**Run time.** The clean-clone `.ci/run` of 25 Dec 2026 (empty HOME, both configurations side by
+side) took 43 min 26 s of wall time and 258 CPU-minutes on eight cores, against the aim of 30
+minutes. The five adc_dc runs take 18 to 20 minutes each on one thread on the schematic; one
+adc_dc run at slow_hot with the extracted halves took 29 min 27 s (25.6 minutes in a later run),
+because the extracted halves hold their fingers as separate devices. dac_linearity still falls
+back to gmin stepping at nearly every one of its 256 points, about 5 CPU-minutes a run over 25
+runs, and it is the next thing to cut.
 
-**Not run or not met.** No block is drawn or extracted yet, so every figure above is from the
-schematic netlists. Not yet run: the model bench and its parameter fit, 20 mismatch samples of
-adc_dc, and the range crossings as a target; a hand run of dac_psrr at fast process, 85 C and
-1.62 V read 17.7 dB. These and the figures that miss the plan's budgets are listed with their
-reasons in signoff/pending, which `make test` prints after the sign-off runs.
+**Not run or not met.** doc/crossings.md and doc/adc_mismatch.md are not written yet: their make
+targets exist and were tried on single cases only. The model bench and its parameter fit are not
+built. These and every figure that misses are listed with their reasons in signoff/pending, which
+`make test` prints after the sign-off runs.

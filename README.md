@@ -173,7 +173,7 @@ circuit fault that moves a model figure waits for the model and is pending.
 **Run time.** The clean-clone `.ci/run` of 25 Dec 2026 (empty HOME, both configurations side by
 side) took 43 min 26 s of wall time and 258 CPU-minutes on eight cores, against the aim of 30
 minutes. The five adc_dc runs take 18 to 20 minutes each on one thread on the schematic; one
-adc_dc run at slow_hot with the extracted halves took 29 min 27 s (25.6 minutes in a later run),
+adc_dc run at slow_hot with the extracted halves took 29 min 27 s (25.6 minutes with fingered bias references in a trial copy of the cells),
 because the extracted halves hold their fingers as separate devices. dac_linearity still falls
 back to gmin stepping at nearly every one of its 256 points, about 5 CPU-minutes a run over 25
 runs, and it is the next thing to cut.

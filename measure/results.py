@@ -54,14 +54,17 @@ def table(configuration, values):
     rows = rows_of(configuration)
     figures = {}
     for value in values:
-        entry = figures.setdefault(value["row"], {"unit": value["unit"], "netlist": set(), "where": {}})
+        entry = figures.setdefault(value["row"], {"unit": value["unit"], "netlist": set(), "where": {}, "other": []})
         entry["netlist"].add(value["netlist"])
-        entry["where"][value["where"]] = float(value["value"])
+        if value["where"] in CORNERS:
+            entry["where"][value["where"]] = float(value["value"])
+        else:
+            entry["other"].append((value["where"], float(value["value"])))
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Other | Unit | Netlist |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|---|"]
     for name, entry in figures.items():
         cells = [f"{entry['where'][corner]:.4g}" if corner in entry["where"] else "" for corner in CORNERS]
-        other = ", ".join(f"{where} {value:.4g}" for where, value in entry["where"].items() if where not in CORNERS)
+        other = ", ".join(f"{where} {value:.4g}" for where, value in entry["other"])
         limit = limit_text(rows[name]) if name in rows else ""
         lines.append(f"| {name} | {limit} | " + " | ".join(cells) +
                      f" | {other} | {entry['unit']} | {', '.join(sorted(entry['netlist']))} |")

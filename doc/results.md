@@ -26,8 +26,8 @@ Rows of signoff/skasegadc.toml:
 | comparator_noise | printed (stretch) | 106.7 | 132.5 | 123.3 | 97.77 | 116.5 |  | uV | schematic |
 | dac_saturation_margin | at least 15 | 94.71 | 20.26 | 23.35 | 52.27 | 27.52 |  | mV | schematic |
 | dac_gain_error | at most 0.127 | 0.723 | 1.15 | 0.5793 | 0.608 | 4.581 |  | LSB | schematic |
-| dac_gain_spread_p | at most 0.76, 20 samples (3sigma) |  |  |  |  |  | typical, 3sigma of 20 samples 1.36 | LSB | schematic |
-| dac_gain_spread_n | at most 0.76, 20 samples (3sigma) |  |  |  |  |  | typical, 3sigma of 20 samples 1.336 | LSB | schematic |
+| dac_gain_spread_p | at most 0.76, 20 samples (3sigma) |  |  |  |  |  | typical, 3sigma of 20 samples -1.728, typical, 3sigma of 20 samples 1.36 | LSB | schematic |
+| dac_gain_spread_n | at most 0.76, 20 samples (3sigma) |  |  |  |  |  | typical, 3sigma of 20 samples -2.421, typical, 3sigma of 20 samples 1.336 | LSB | schematic |
 | comparator_decision | at most 0 | 0 | 0 | 0 | 0 | 0 |  |  | schematic |
 | comparator_decision_time | at most 12 | 0.6228 | 0.9111 | 0.982 | 0.4308 | 0.6878 |  | ns | schematic |
 | sampling_switch_resistance | at most 13000 | 90.71 | 131.8 | 102 | 52.27 | 113.4 |  | Ohm | schematic |

@@ -115,10 +115,22 @@ foreach word 0 255 127
   end
   if $word = 127
     let feedback_squared = 0
-    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback1.x0.rbody^2 + onoise_total_r.xiv.xfeedback1.x0.rhead^2
-    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback2.x0.rbody^2 + onoise_total_r.xiv.xfeedback2.x0.rhead^2
-    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback3.x0.rbody^2 + onoise_total_r.xiv.xfeedback3.x0.rhead^2
-    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback4.x0.rbody^2 + onoise_total_r.xiv.xfeedback4.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_a1.x0.rbody^2 + onoise_total_r.xiv.xfeedback_a1.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_a2.x0.rbody^2 + onoise_total_r.xiv.xfeedback_a2.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_a3.x0.rbody^2 + onoise_total_r.xiv.xfeedback_a3.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_a4.x0.rbody^2 + onoise_total_r.xiv.xfeedback_a4.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_a5.x0.rbody^2 + onoise_total_r.xiv.xfeedback_a5.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_a6.x0.rbody^2 + onoise_total_r.xiv.xfeedback_a6.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_a7.x0.rbody^2 + onoise_total_r.xiv.xfeedback_a7.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_a8.x0.rbody^2 + onoise_total_r.xiv.xfeedback_a8.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_b1.x0.rbody^2 + onoise_total_r.xiv.xfeedback_b1.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_b2.x0.rbody^2 + onoise_total_r.xiv.xfeedback_b2.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_b3.x0.rbody^2 + onoise_total_r.xiv.xfeedback_b3.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_b4.x0.rbody^2 + onoise_total_r.xiv.xfeedback_b4.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_b5.x0.rbody^2 + onoise_total_r.xiv.xfeedback_b5.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_b6.x0.rbody^2 + onoise_total_r.xiv.xfeedback_b6.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_b7.x0.rbody^2 + onoise_total_r.xiv.xfeedback_b7.x0.rhead^2
+    let feedback_squared = feedback_squared + onoise_total_r.xiv.xfeedback_b8.x0.rbody^2 + onoise_total_r.xiv.xfeedback_b8.x0.rhead^2
     let feedback_uv = sqrt(feedback_squared) / $gain * 1e6
     echo "feedback_resistor_noise_uv_rms = $&feedback_uv"
   end

@@ -6,133 +6,338 @@ xamp_diode ibias vnamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xamp_tie ibias vnamp vss sky130_fd_pr__res_high_po_2p85 l=5.6
 
 * reference amplifier
-* The output branch runs at a fifth of the input pair's current, so the
-* loop crosses over well below the pole of the 56 kOhm feedback node.
-* one vnamp unit, 10 uA
-xtail tail vnamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 500 um2 a side for 0.3 mV offset
-xinput_feedback load_a feedback tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xinput_reference load_b vref tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* lvt loads hold the input drains near 1 V
-xload_a load_a load_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_b load_b load_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* long output sources for loop gain
-xcopy_a vbp load_a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcopy_b mirror load_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror_copy vbp mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The loads are copies of a P coarse source at its current density, so the
+* diode node sits at vbp's voltage and both input drains meet the same
+* voltage at every corner. The loop crosses over near 1.8 MHz and so partly
+* holds the reference current against the supply ripple's 1 MHz, where vbp
+* follows vdd only through its gates.
+* two vnamp units, 20 uA, slew enough for vbp's 300 pF at start-up
+xtail1 tail vnamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2 tail vnamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 250 um2 a side for 0.35 mV offset
+xinput_feedback load feedback tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xinput_reference vbp vref tail vss sky130_fd_pr__nfet_01v8_lvt w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* 5 uA each, at the coarse source's current density
+xload_diode_1 load load vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xload_diode_2 load load vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xload_diode_3 load load vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xload_diode_4 load load vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xload_copy_1 vbp load vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xload_copy_2 vbp load vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xload_copy_3 vbp load vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xload_copy_4 vbp load vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * start-up
-* The amplifier's 2 uA output would take 10 us to pull the 30 pF vbp line
-* from vdd. Until the reference current lifts the feedback node past an lvt
-* threshold, the kick device pulls vbp down with about 10 uA. It is off in
-* normal operation, where the sense device holds its gate at vss.
+* Until the reference current lifts the feedback node past an lvt threshold,
+* the kick devices pull vbp and vbpc down with about 10 uA each. vbpc needs
+* its own, because its sink follows vbn, which the P replica sets only once
+* its cascodes conduct. Both are off in normal operation, where the sense
+* device holds their gates at vss.
 xstart_load kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_sense kick feedback vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstart_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_kick_cascode vbpc kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * p mirror reference
-* A copy of one coarse source and its cascode. A larger composite of the same
-* W/L was tried and carried 4 % less current than a coarse source, a
-* systematic gain error far above the budget.
-xreference_source reference_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xreference_cascode feedback vbpc reference_top vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Eight copies of a coarse source, each eight fingers of the drawn width at the
+* source's own drain voltage through a cascode of its own, carry the 128 uA of
+* the bias resistor. Both halves' gains share this bank's mismatch: four
+* copies left a common 0.2 % rms.
+xreference_source1_1 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source1_2 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source1_3 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source1_4 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source1_5 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source1_6 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source1_7 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source1_8 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_cascode1 feedback vbpc reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_source2_1 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source2_2 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source2_3 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source2_4 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source2_5 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source2_6 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source2_7 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source2_8 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_cascode2 feedback vbpc reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_source3_1 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source3_2 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source3_3 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source3_4 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source3_5 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source3_6 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source3_7 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source3_8 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_cascode3 feedback vbpc reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_source4_1 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source4_2 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source4_3 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source4_4 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source4_5 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source4_6 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source4_7 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source4_8 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_cascode4 feedback vbpc reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_source5_1 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source5_2 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source5_3 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source5_4 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source5_5 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source5_6 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source5_7 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source5_8 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_cascode5 feedback vbpc reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_source6_1 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source6_2 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source6_3 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source6_4 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source6_5 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source6_6 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source6_7 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source6_8 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_cascode6 feedback vbpc reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_source7_1 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source7_2 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source7_3 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source7_4 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source7_5 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source7_6 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source7_7 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source7_8 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_cascode7 feedback vbpc reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_source8_1 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source8_2 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source8_3 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source8_4 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source8_5 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source8_6 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source8_7 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_source8_8 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreference_cascode8 feedback vbpc reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* 56.25 kOhm, 72 units of the feedback resistor strip
-xresistor1 feedback resistor1 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor2 resistor1 resistor2 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor3 resistor2 resistor3 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor4 resistor3 resistor4 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor5 resistor4 resistor5 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor6 resistor5 resistor6 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor7 resistor6 resistor7 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor8 resistor7 resistor8 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor9 resistor8 resistor9 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor10 resistor9 resistor10 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor11 resistor10 resistor11 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor12 resistor11 resistor12 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor13 resistor12 resistor13 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor14 resistor13 resistor14 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor15 resistor14 resistor15 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor16 resistor15 resistor16 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor17 resistor16 resistor17 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor18 resistor17 resistor18 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor19 resistor18 resistor19 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor20 resistor19 resistor20 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor21 resistor20 resistor21 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor22 resistor21 resistor22 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor23 resistor22 resistor23 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor24 resistor23 resistor24 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor25 resistor24 resistor25 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor26 resistor25 resistor26 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor27 resistor26 resistor27 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor28 resistor27 resistor28 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor29 resistor28 resistor29 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor30 resistor29 resistor30 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor31 resistor30 resistor31 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor32 resistor31 resistor32 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor33 resistor32 resistor33 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor34 resistor33 resistor34 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor35 resistor34 resistor35 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor36 resistor35 resistor36 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor37 resistor36 resistor37 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor38 resistor37 resistor38 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor39 resistor38 resistor39 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor40 resistor39 resistor40 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor41 resistor40 resistor41 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor42 resistor41 resistor42 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor43 resistor42 resistor43 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor44 resistor43 resistor44 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor45 resistor44 resistor45 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor46 resistor45 resistor46 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor47 resistor46 resistor47 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor48 resistor47 resistor48 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor49 resistor48 resistor49 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor50 resistor49 resistor50 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor51 resistor50 resistor51 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor52 resistor51 resistor52 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor53 resistor52 resistor53 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor54 resistor53 resistor54 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor55 resistor54 resistor55 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor56 resistor55 resistor56 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor57 resistor56 resistor57 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor58 resistor57 resistor58 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor59 resistor58 resistor59 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor60 resistor59 resistor60 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor61 resistor60 resistor61 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor62 resistor61 resistor62 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor63 resistor62 resistor63 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor64 resistor63 resistor64 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor65 resistor64 resistor65 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor66 resistor65 resistor66 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor67 resistor66 resistor67 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor68 resistor67 resistor68 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor69 resistor68 resistor69 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor70 resistor69 resistor70 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor71 resistor70 resistor71 vss sky130_fd_pr__res_high_po_2p85 l=5.6
-xresistor72 resistor71 vss vss sky130_fd_pr__res_high_po_2p85 l=5.6
+* bias resistor, 7.03 kOhm: two strings of 18 res_high_po units of 5.73 um
+* by 12.5 um, 2.25 times the feedback resistor's two strings of eight
+xresistor_a1 feedback resistor_a1 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a2 resistor_a1 resistor_a2 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a3 resistor_a2 resistor_a3 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a4 resistor_a3 resistor_a4 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a5 resistor_a4 resistor_a5 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a6 resistor_a5 resistor_a6 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a7 resistor_a6 resistor_a7 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a8 resistor_a7 resistor_a8 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a9 resistor_a8 resistor_a9 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a10 resistor_a9 resistor_a10 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a11 resistor_a10 resistor_a11 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a12 resistor_a11 resistor_a12 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a13 resistor_a12 resistor_a13 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a14 resistor_a13 resistor_a14 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a15 resistor_a14 resistor_a15 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a16 resistor_a15 resistor_a16 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a17 resistor_a16 resistor_a17 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_a18 resistor_a17 vss vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b1 feedback resistor_b1 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b2 resistor_b1 resistor_b2 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b3 resistor_b2 resistor_b3 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b4 resistor_b3 resistor_b4 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b5 resistor_b4 resistor_b5 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b6 resistor_b5 resistor_b6 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b7 resistor_b6 resistor_b7 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b8 resistor_b7 resistor_b8 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b9 resistor_b8 resistor_b9 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b10 resistor_b9 resistor_b10 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b11 resistor_b10 resistor_b11 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b12 resistor_b11 resistor_b12 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b13 resistor_b12 resistor_b13 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b14 resistor_b13 resistor_b14 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b15 resistor_b14 resistor_b15 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b16 resistor_b15 resistor_b16 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b17 resistor_b16 resistor_b17 vss sky130_fd_pr__res_high_po_5p73 l=12.5
+xresistor_b18 resistor_b17 vss vss sky130_fd_pr__res_high_po_5p73 l=12.5
 
 * replica p-to-n mirror
-* copies of a P and of an N coarse source, each with its cascode
-xreplica_source replica_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xreplica_cascode vbn vbpc replica_top vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdiode_cascode vbn vbnc diode_top vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiode_source diode_top vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* eight copies of a P coarse source into eight copies of an N coarse source,
+* diode-connected through their cascodes, every source in fingers of the drawn
+* width
+* Four N copies left the N half's gain spread at 0.23 % rms; eight halve
+* the diode bank's share of it.
+* The replica's gates see vbp through about 10 kOhm, against their own
+* 90 pF and 4 pF to vdd. This filters the kicks that the P half's divider
+* gates put on vbp at a full-scale step, which the N half would otherwise
+* take up through vbn; a longer filter holds bias_startup past 10 us.
+xreplica_filter vbp replica_gate vss sky130_fd_pr__res_high_po_0p35 l=10
+xdecap_replica vdd replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xreplica_source1_1 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source1_2 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source1_3 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source1_4 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source1_5 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source1_6 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source1_7 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source1_8 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_cascode1 vbn vbpc replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_source2_1 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source2_2 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source2_3 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source2_4 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source2_5 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source2_6 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source2_7 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source2_8 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_cascode2 vbn vbpc replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_source3_1 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source3_2 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source3_3 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source3_4 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source3_5 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source3_6 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source3_7 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source3_8 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_cascode3 vbn vbpc replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_source4_1 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source4_2 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source4_3 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source4_4 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source4_5 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source4_6 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source4_7 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source4_8 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_cascode4 vbn vbpc replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_source5_1 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source5_2 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source5_3 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source5_4 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source5_5 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source5_6 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source5_7 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source5_8 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_cascode5 vbn vbpc replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_source6_1 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source6_2 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source6_3 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source6_4 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source6_5 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source6_6 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source6_7 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source6_8 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_cascode6 vbn vbpc replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_source7_1 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source7_2 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source7_3 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source7_4 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source7_5 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source7_6 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source7_7 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source7_8 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_cascode7 vbn vbpc replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_source8_1 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source8_2 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source8_3 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source8_4 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source8_5 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source8_6 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source8_7 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_source8_8 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xreplica_cascode8 vbn vbpc replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xdiode_cascode1 vbn vbnc diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_source1_1 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source1_2 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source1_3 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source1_4 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source1_5 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source1_6 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source1_7 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source1_8 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_cascode2 vbn vbnc diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_source2_1 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source2_2 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source2_3 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source2_4 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source2_5 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source2_6 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source2_7 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source2_8 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_cascode3 vbn vbnc diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_source3_1 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source3_2 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source3_3 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source3_4 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source3_5 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source3_6 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source3_7 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source3_8 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_cascode4 vbn vbnc diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_source4_1 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source4_2 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source4_3 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source4_4 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source4_5 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source4_6 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source4_7 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source4_8 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_cascode5 vbn vbnc diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_source5_1 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source5_2 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source5_3 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source5_4 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source5_5 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source5_6 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source5_7 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source5_8 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_cascode6 vbn vbnc diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_source6_1 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source6_2 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source6_3 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source6_4 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source6_5 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source6_6 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source6_7 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source6_8 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_cascode7 vbn vbnc diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_source7_1 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source7_2 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source7_3 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source7_4 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source7_5 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source7_6 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source7_7 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source7_8 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_cascode8 vbn vbnc diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_source8_1 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source8_2 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source8_3 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source8_4 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source8_5 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source8_6 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source8_7 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_source8_8 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode biases
-* A diode near the cascode's current density follows the cascode's vsg over
-* temperature, and 35 kOhm at 10 uA adds the drop across the P source. The
-* diode current is fixed while the unit current follows the resistor
-* corner, so the source gets about 0.22 V at slow_cold and 0.33 V at slow_hot.
-* A small strong-inversion diode starved the cascode at slow_hot.
-xvbpc_diode cascode_bias cascode_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xvbpc_drop cascode_bias vbpc vss sky130_fd_pr__res_high_po_0p69 l=74
-* one vnamp unit
-xvbpc_sink vbpc vnamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10 uA at the coarse density
-xvbnc_source vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=8 ad=14.5 as=14.5 pd=100.58 ps=100.58
-* long diode leaves 0.3 V on the N source
-xvbnc_diode vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each cascode gate comes from a replica of its source stack: half a coarse
+* source, held just under saturation by three quarters of its current, under
+* a diode copy of the cascode at several times its density. The sources'
+* drains then sit 60 mV to 120 mV above their vdsat at every corner, and the
+* stack follows the unit current and the thresholds.
+* four fingers of a p coarse source
+xvbpc_source_1 vbpc_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbpc_source_2 vbpc_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbpc_source_3 vbpc_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbpc_source_4 vbpc_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbpc_diode vbpc vbpc vbpc_top vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* three fingers of an n coarse source
+xvbpc_sink_1 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbpc_sink_2 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbpc_sink_3 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four fingers of an n coarse source
+xvbnc_source_1 vbnc_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbnc_source_2 vbnc_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbnc_source_3 vbnc_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbnc_source_4 vbnc_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbnc_diode vbnc vbnc vbnc_bottom vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* three fingers of a p coarse source
+xvbnc_feed_1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbnc_feed_2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbnc_feed_3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * wire estimates
 cwire_feedback feedback vss 30f

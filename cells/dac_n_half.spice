@@ -15,8 +15,17 @@ xpull_down out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * one cascoded 16-unit source with its three switches
 .subckt dac_n_half_source vdd vss sum segment vb vbc out_sel seg_sel dump_sel
-* 1.2 % unit matching needs 160 um2 at 16 uA
-xsource node vb vss vss sky130_fd_pr__nfet_01v8 w=16 l=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 1.2 % unit matching needs 160 um2 at 16 uA. Eight fingers of the drawn
+* width, as the bias's mirror copies: the kit's models give a narrow finger
+* another current at the same W/L.
+xsource1 node vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource2 node vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource3 node vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource4 node vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource5 node vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource6 node vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource7 node vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource8 node vb vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * weak inversion, under 0.1 V vdsat
 xcascode tap vbc node vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

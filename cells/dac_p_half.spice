@@ -15,10 +15,19 @@ xpull_down out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * one cascoded 16-unit source with its three switches
 .subckt dac_p_half_source vdd vss sum segment vb vbc out_sel seg_sel dump_sel
-* 1.2 % unit matching needs 640 um2 at 16 uA, at a vdsat of 0.19 V
-xsource node vb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* lvt keeps vbc above 0.4 V at slow_cold, the width keeps vdsat near 0.14 V
-xcascode tap vbc node vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 1280 um2 near weak inversion, so vb sits high enough for the divider at
+* fast_hot. Eight fingers of the drawn width, as the bias's mirror copies:
+* the kit's models give a narrow finger another current at the same W/L.
+xsource1 node vb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsource2 node vb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsource3 node vb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsource4 node vb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsource5 node vb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsource6 node vb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsource7 node vb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsource8 node vb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* lvt keeps vbc above 0.4 V at slow_cold, the width keeps vdsat near 0.1 V
+xcascode tap vbc node vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * switches, 30 mV at 19 uA
 * Dumped current returns to vss. The dump switch's source, the cascode's
@@ -132,8 +141,8 @@ xdump_low_decap vdd dump_low vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 a
 
 * half-unit, the source at the coarse current density
 * 3 % needs 20 um2 at 0.5 uA
-xhalf_source half_node vb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xhalf_cascode half_tap vbc half_node vdd sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xhalf_source half_node vb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xhalf_cascode half_tap vbc half_node vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xhalf_steer vdd vss sum half_tap half_buffered dump_low dac_p_half_steer width=0.5
 
 * mirror gate decoupling to vdd

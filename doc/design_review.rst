@@ -5,8 +5,9 @@ The plan was read against the specification before any circuit was drawn, and ea
 shown with a concrete case. The table keeps the failing case, its severity, the fix that the design
 now carries, and the bench or test that shows the fix. Rows 1 to 12 come from the first review of
 the plan; rows 13 to 15 from a second reading of it. Rows 16 to 25 come from the review of the first
-cut, its runs at the range's crossings and the drawing of the DAC halves; where a row's fix is still
-open, signoff/pending carries it with its figure.
+cut, its runs at the range's crossings and the drawing of the DAC halves, and rows 26 to 30 from
+the rework that followed; where a row's fix is still open, signoff/pending carries it with its
+figure.
 
 .. list-table::
    :header-rows: 1
@@ -125,9 +126,12 @@ open, signoff/pending carries it with its figure.
        and a resistor drop, so they follow neither the unit current nor the thresholds, and both
        halves leave saturation at low supply unless the process is slow.
      - high
-     - The locked limits gained the corner fast_hot. Open: cascode biases from a replica of the
-       source stack, fed by a current that follows the unit current.
-     - dac_psrr and the project row dac_saturation_margin at every corner; make crossings
+     - The locked limits gained the corner fast_hot. Each cascode gate now comes from a replica
+       of its source stack (part of a coarse source held just under saturation by three quarters
+       of its current, under a diode copy of the cascode), fed from vbp and vbn, so the stack
+       follows the unit current and the thresholds.
+     - dac_psrr and the project row dac_saturation_margin at every corner, and dac_psrr on the
+       extracted halves in the drawn configuration; make crossings
    * - 17
      - The 20 mismatch samples of dac_linearity give a best-fit LSB 0.31 % under VREF/288 with
        0.42 % rms spread, 1.57 LSB at 3 sigma at codes 2 and 253. The feedback-to-bias resistor
@@ -136,26 +140,34 @@ open, signoff/pending carries it with its figure.
      - high
      - dac_linearity prints each half's full-scale gain error; the project rows dac_gain_error
        (0.1 % systematic, every corner) and dac_gain_spread_p and _n (0.2 % rms, 3 sigma over 20
-       samples) judge it. Open: wider and longer resistor units with fewer heads, and a reference
-       and replica of several coarse-source copies.
+       samples) judge it. Both resistors are now res_high_po units of 5.73 um by 12.5 um (bias two
+       strings of 18, feedback two strings of eight), and the mirror reference and the P-to-N
+       replica are eight copies each of a coarse source in fingers of the drawn width. Open: the
+       N half's spread, set by its own sources and the replica's N diodes.
      - dac_gain_error, dac_gain_spread_p, dac_gain_spread_n; make adc-mismatch
    * - 18
      - adc_dc at slow_cold read 253 as 254: the NMOS half runs 0.4 % short and the PMOS half 0.16 %.
      - medium
-     - As row 17, systematic part.
+     - The larger part was the I-V converter's: its fold sources sit near vdsat, so the output
+       cascode's DIBL moved the output branch's fold node with the output and shifted sum by up
+       to 1.1 LSB over the range. A fold equalizer now holds that node at the mirror side's.
      - dac_gain_error at every corner; adc_dc
    * - 19
      - About 3.8 % of the I-V converter's offset reaches the thresholds, and its m= copies share one
        mismatch draw, so a mismatch run misstates the offset.
      - medium
-     - Open: a smaller converter offset and repeated instances for every matched device.
-     - make adc-mismatch
+     - The fold equalizer takes the converter's own offset from 6.3 mV to within 0.3 mV at
+       every corner, and every matched device of iv_converter is a repeated instance.
+     - the converter's DC sweep in doc/notes/iv-fold-equalizer.md; make adc-mismatch
    * - 20
      - dac_linearity read the saturation margin from @m of cell devices, which an extracted netlist
        renumbers, so every DAC row would fail on the drawn halves.
      - high
-     - Open: margins from node voltages and probe devices of the deck's own.
-     - dac_linearity on the extracted halves
+     - dac_linearity reads node voltages of the halves and copies of the sources and cascodes of
+       its own, whose terminals follow those nodes; the extracted netlist keeps the nets' names
+       through the match.
+     - dac_linearity at every corner; its one run on the extracted halves at every corner, in the
+       README's Layout section
    * - 21
      - CI took 33 to 37 minutes: gmin stepping at each of dac_linearity's points, adc_dc started
        last, the configurations in series.
@@ -186,10 +198,10 @@ open, signoff/pending carries it with its figure.
        references are single wide devices, and the kit's models give a narrow finger another current
        at the same W/L (P half +3.3 %, N half -14.4 %).
      - high
-     - Open: bias references and half schematics as fingers of the drawn width. Until then the
-       converter's rows run on the schematic halves, and the drawn configuration judges dac_psrr on
-       the extracted halves.
-     - doc/notes/dac-source-finger-width.md; adc_dc on the extracted halves
+     - The bias's references, replica and cascode-bias stacks and the halves' schematics are
+       fingers of the drawn width; adc_dc at slow_hot on the extracted halves then gave 0 LSB.
+       The converter's configuration still simulates the schematic halves, for row 30.
+     - doc/notes/dac-source-finger-width.md; adc_dc at slow_hot on the extracted halves
    * - 25
      - The layout's own review: Magic's latch-up rules found diffusion over 15 um from a tap in
        both halves, the buffers' pin pads came within 0.12 um of the cells' own li, and a supply
@@ -199,3 +211,45 @@ open, signoff/pending carries it with its figure.
        the buffers' pins; the riser moved between the rings.
      - skasegadc_dac drawn checks (DRC in KLayout and Magic, LVS) in CI; the planted fault
        layout_dropped_via
+   * - 26
+     - With gmin and source stepping off, dac_linearity voided mismatch sample 3 at typical and gave
+       no figure at fast_cold: a fine select's flip with the I-V loop closed loses Newton's
+       iteration, and each such word is solved cold from the nodesets.
+     - high
+     - gmin and source stepping are the fallback again, with the nodesets kept; at fast_cold a run
+       takes 13 CPU-minutes. Open: a run without stepping.
+     - dac_linearity at every corner and sample; doc/notes/dac-linearity-convergence.md
+   * - 27
+     - The fold equalizer of row 18 has a loop of its own, which peaks near 300 MHz: the I-V
+       loop's gain margin fell from 16.6 to 21.4 dB to 6.1 to 8.6 dB, and with the equalizer on
+       one vnamp unit its phase margin at fast_hot fell to 48.5 deg.
+     - medium
+     - The equalizer runs on three vnamp units, 30 uA, for 61.0 to 73.3 deg of phase margin. Open:
+       the gain margin, which no row judges.
+     - iv_loop at every corner; doc/notes/iv-fold-equalizer.md
+   * - 28
+     - The mirror reference of four coarse-source copies left the two halves' gain errors sharing
+       about 0.2 % rms; with eight copies, vbp carries about 300 pF, and bias_startup read 10.01 us
+       at slow_cold.
+     - medium
+     - Eight reference and eight replica copies; the reference amplifier's tail doubled to 20 uA
+       with four load copies a side.
+     - dac_gain_spread_p and _n; bias_startup and bias_loop at every corner;
+       doc/notes/bias-reference-copies.md
+   * - 29
+     - Both halves' gain spreads stay near 0.31 LSB rms on the schematic (0.22 and 0.26 LSB on the
+       extracted halves) against 0.254 LSB: the P coarse sources run near weak inversion, and the N
+       coarse sources of eight 2 um by 10 um fingers and the replica's N diodes match to about
+       0.4 % a source.
+     - medium
+     - Open: larger N sources, and P sources in stronger inversion, with both halves redrawn.
+     - dac_gain_spread_p and dac_gain_spread_n
+   * - 30
+     - With the extracted halves in every DAC bench, the I-V loop's phase margin fell to 52.1 deg
+       at fast_hot (61.0 deg on the schematic halves), since the drawn halves put 125 fF on sum
+       against the 300 fF of the estimated wire loads, and dac_step's P half turn-on step settled
+       in 43.4 ns at typical and 49.6 ns at slow_hot against 45 ns.
+     - high
+     - Open: the converter's rows stay on the schematic halves until the loop and the step hold on
+       the extracted ones.
+     - one `signoff run` with the extracted halves (README, Layout); signoff/pending

@@ -6,12 +6,13 @@ import klayout.db as db
 # device sizes in um, as in cells/dac_p_half.spice and cells/dac_n_half.spice
 # (width, length); a multi-finger device keeps the total width
 # The kit's models change a device's current with its finger width, so the bias's
-# mirror references must be fingers of the source units' width (10 um in the P half,
-# 2 um in the N half). Single wide references move every level by 3 % and 15 %.
+# mirror references must be fingers of the source units' width (40 um in the P half,
+# 2 um in the N half). Single wide references moved every level by 3 % and 15 % with
+# the earlier 10 um fingers of the P half.
 SIZES = {
     "p": {
-        "source": (80, 8),
-        "cascode": (40, 1),
+        "source": (320, 4),
+        "cascode": (80, 1),
         "switch": (16, 0.35),
         "driver_up": (0.42, 0.6),
         "driver_down": (1, 0.15),
@@ -20,8 +21,8 @@ SIZES = {
         "divider": (8, 4),
         "steer": ((8, 0.35), (4, 0.35), (2, 0.35), (1, 0.35)),
         "spare_switch": (1, 0.35),
-        "half_source": (2.5, 8),
-        "half_cascode": (1.25, 1),
+        "half_source": (10, 4),
+        "half_cascode": (2.5, 1),
         "half_switch": (0.5, 0.35),
         "decap": (30, 15),
         "dump_decap": (16, 16),
@@ -114,6 +115,10 @@ class Canvas:
         self.top.shapes(self.layout.layer(number, 16)).insert(
             db.Box(snap(x - 0.07), snap(y - 0.07), snap(x + 0.07), snap(y + 0.07)))
 
+    def name(self, layer, x, y, text):
+        """an inner net's name, as text alone: no pin, so no port"""
+        self.top.shapes(self.layout.layer(LABEL[layer], 5)).insert(db.Text(text, snap(x), snap(y)))
+
     def contacts(self, x, y0, y1, cut):
         """a column of cuts between y0 and y1, centred"""
         count = max(1, int((y1 - y0 - CONTACT) / PITCH) + 1)
@@ -176,6 +181,10 @@ class Canvas:
             else:
                 self.box("poly", gate, y(0.13, 1), gate + l, gate_y)
         if real:
+            if pad is None:
+                self.box("poly", real[0], gate_y - 0.185, real[-1] + l, gate_y + 0.185)
+                return {"x": centres, "up": up_y, "down": down_y, "pad": None,
+                        "left": x0, "right": x0 + width, "y0": y0, "y1": y1}
             if pad == "left":
                 pad_x = x0 - 0.685
                 self.box("poly", pad_x - 0.185, gate_y - 0.185, real[-1] + l, gate_y + 0.185)
@@ -299,16 +308,39 @@ def build(half):
              [3, 2, 1, 0, 7, 6, 5, 4], [7, 6, 5, 4, 3, 2, 1, 0]]
     array_y = 8.0
     row_pitch = unit_w + 7.0
-    straps = ["u", "u"] + ["d", "u"] * 8 + ["u"]
+    # Fingers taller than 15 um lie out of the channel taps' reach, so each row splits
+    # into four pieces of two units, each with its own dummies, and well taps stand
+    # between the pieces and at both ends.
+    pieces = 4 if unit_w > 15 else 1
+    piece_units = 8 // pieces
+    straps = ["u", "u"] + ["d", "u"] * piece_units + ["u"]
+    tap_gap = 0.5
     rows = []
+    row_taps = []
     for row, units in enumerate(order):
         y0 = array_y + row * row_pitch
-        device = canvas.mos(array_x, y0, unit_w, source_l, straps, pmos_half,
-                            dummies=(0, 17), down_bar=False)
+        x0 = array_x
+        parts = []
+        for piece in range(pieces):
+            part = canvas.mos(x0, y0, unit_w, source_l, straps, pmos_half,
+                              dummies=(0, len(straps) - 2), down_bar=False,
+                              pad="left" if piece == 0 else None)
+            parts.append(part)
+            x0 = part["right"] + 2 * tap_gap + 0.41
+        device = dict(parts[0])
+        device["right"] = parts[-1]["right"]
+        device["drains"] = [part["x"][2 + 2 * unit] for part in parts for unit in range(piece_units)]
+        if pieces > 1:
+            edges = [parts[0]["left"] - tap_gap - 0.41] + [part["right"] + tap_gap for part in parts]
+            row_taps.append((edges, y0, device["up"]))
+            device["start"] = edges[0]
+            canvas.box("poly", parts[0]["x"][1], device["pad"][1] - 0.185,
+                       parts[-1]["x"][-2], device["pad"][1] + 0.185)
+        else:
+            device["start"] = device["x"][-1]
         rows.append((device, units))
-    array_right = rows[0][0]["right"]
+    array_right = max(device["right"] for device, _ in rows) + (tap_gap + 0.41 if pieces > 1 else 0)
     array_top = rows[-1][0]["up"] + 0.15
-    ring_right = array_right + 1.5
 
     # divider, interdigitated about its centre
     divider_w, divider_l = sizes["divider"]
@@ -317,6 +349,7 @@ def build(half):
     divider = canvas.mos(array_x, divider_y, divider_w / 2, divider_l,
                          ["u", "u"] + ["d", "u"] * 16 + ["u"], pmos_half, lvt=True,
                          dummies=(0, 33), down_bar=False, pad="left" if pmos_half else "right")
+    ring_right = max(array_right, divider["right"]) + 1.5
 
     # cascode row
     cascode_w, cascode_l = sizes["cascode"]
@@ -408,7 +441,10 @@ def build(half):
 
     # coarse source columns
     switch_w, switch_l = sizes["switch"]
+    # tests/faults/layout_dropped_via.patch finds the node via by the lines around it:
+    # keep those lines as they are.
     node_x = {}
+    tap_x = {}
     for column in range(8):
         left = array_x + column * column_pitch
         cascode = canvas.mos(left + 1.2, cascode_y, cascode_finger, cascode_l,
@@ -419,6 +455,7 @@ def build(half):
         base = left + 1.0 + 0.87
         drains = (sum_y, segment_y, dump_y)
         names = ("out_sel", "seg_sel", "dump_sel")
+        tap_x[column] = cascode["x"][0]
         last = None
         for index in range(3):
             if pmos_half:
@@ -440,7 +477,7 @@ def build(half):
     # array drains, one track a source
     for device, units in rows:
         for unit, source in enumerate(units):
-            x = device["x"][2 + 2 * unit]
+            x = device["drains"][unit]
             track = device["y0"] - 1.3 - 0.6 * source
             canvas.vwire("m1", x, track - 0.2, device["y0"] - 1.3, 0.29)
             canvas.via(x, track, "m1", "m2")
@@ -450,7 +487,10 @@ def build(half):
     for source in range(8):
         canvas.vwire("m3", node_x[source], bottom_track - 0.25, cascode_y - 1.3, 0.4)
     for device, _ in rows:
-        canvas.hwire("m1", device["x"][-1], ring_right, device["up"])
+        canvas.hwire("m1", device["start"], ring_right, device["up"])
+    for edges, y0, up_y in row_taps:
+        for x in edges:
+            canvas.tap_strip(x, y0, x + 0.41, up_y + 0.15, pmos_half)
 
     # mirror gate line
     vb_x = array_x - 0.685
@@ -610,7 +650,7 @@ def build(half):
             canvas.square("m2", resistor_x, centre, 0.38)
         canvas.hwire("m2", resistor_x, dump_low_x, bottom_head, 0.38)
         canvas.via(dump_low_x, bottom_head, "m2", "m3")
-        canvas.vwire("m3", dump_low_x, bottom_head, low_y, 0.4)
+        canvas.vwire("m3", dump_low_x, min(bottom_head, dump_decap["pad"][1]), low_y, 0.4)
         canvas.via(dump_low_x, low_y, "m2", "m3")
         canvas.hwire("m2", resistor_x, vb_x, top_head, 0.38)
         canvas.via(vb_x, top_head, "m2", "m3")
@@ -681,6 +721,20 @@ def build(half):
         canvas.via(x, supply_y, "m2", "m3")
     canvas.tap_strip(left_ring, cascode_y + 1.8, half_cascode_x - 1.2, cascode_y + 2.21, pmos_half)
     canvas.tap_strip(0.0, substrate_tap_y, right_edge, substrate_tap_y + 0.41, False, metal=False)
+
+    # inner net names
+    # The extracted netlist takes its inner nets' names from the match with the schematic.
+    # These texts keep the probed nets findable by name when the match fails.
+    for column in range(8):
+        canvas.name("m3", node_x[column], cascode_y - 2.0, "xsource%d_node" % column)
+        canvas.name("m1", tap_x[column], tap_y, "xsource%d_tap" % column)
+    for leg, net in enumerate(("leg8", "leg4", "leg2", "leg1", "spare")):
+        canvas.name("m3", leg_x[leg], tap_y - 1.0, net)
+    canvas.name("m2", segment_x + 1.0, segment_y, "segment")
+    canvas.name("m3", half_source["x"][1], half_cascode["down"] - 1.0, "half_node")
+    canvas.name("m1", half_cascode["x"][0], tap_y, "half_tap")
+    if pmos_half:
+        canvas.name("m3", dump_low_x, low_y - 1.0, "dump_low")
 
     # wells and guard rings
     canvas.ring(0.0, 0.0, right_edge, top_y, False)

@@ -22,7 +22,7 @@ reference, so the LSB does not move with resistor process or temperature.
     +--[ op-amp, 3.125 kOhm ]<-- sum <--+-- dac_p_half (sources) <---+
               ^ vref                    +-- dac_n_half (sinks)   <---+
                                              ^ vbp vbpc vbn vbnc
-                         bias (vref across 56.25 kOhm, replica P-to-N)
+                         bias (vref across 7.03 kOhm, replica P-to-N)
 ```
 
 ## Results
@@ -119,19 +119,27 @@ are interdigitated about their centre, and the switches and their drivers stand 
 
 | Cell | Size (um) | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|
-| dac_p_half | 242.5 x 118.9 | 0, 0 | match, 269 devices |
-| dac_n_half | 278.5 x 79.5 | 0, 0 | match, 315 devices |
+| dac_p_half | 243.2 x 248.9 | 0, 0 | match, 290 devices |
+| dac_n_half | 278.5 x 79.5 | 0, 0 | match, 336 devices |
 
 ![dac_p_half](doc/plots/dac_p_half_layout.png)
 ![dac_n_half](doc/plots/dac_n_half_layout.png)
 
 The drawn halves are judged in signoff/skasegadc_dac.toml (kind analog): DRC, LVS, extraction
 (capacitance only) and dac_psrr on the extracted halves at the five corners, with the bias, I-V
-converter and sample-and-hold as schematics. signoff/skasegadc.toml still simulates the schematic
-halves, because the extracted sources are narrow fingers while the bias's mirror references are
-single wide devices, and the kit's models give a narrow finger another current at the same W/L
-(doc/notes/dac-source-finger-width.md): with the extracted halves, adc_dc at slow_hot read code
-218 as 234.
+converter and sample-and-hold as schematics. The kit's models give a narrow finger another
+current than one wide device of the same W/L (doc/notes/dac-source-finger-width.md), so the bias's
+references, its replica and the halves' schematics are all fingers of the drawn width.
+
+signoff/skasegadc.toml still simulates the schematic halves. A `signoff sim` of adc_dc at
+slow_hot on the extracted halves (25 Dec 2026, before the I-V converter's fold equalizer) gave
+0 LSB of code error and 1 LSB of ripple move in 33 min 8 s on one thread. One `signoff run` of the
+configuration with the extracted halves, in the working tree while other runs shared the cores,
+timed adc_dc out at 40 minutes and met every DAC row but three: the I-V loop's phase margin
+fell to 52.1 deg at fast_hot (61.0 deg with the schematic halves), because the drawn halves put
+125 fF on sum against the 300 fF of the estimated wire loads; dac_step settled in 43.4 ns at
+typical and 49.6 ns at slow_hot against 45 ns; and dac_gain_error read 0.191 LSB at fast_cold.
+These stay open in signoff/pending.
 
 ## Verification
 
@@ -178,7 +186,9 @@ because the extracted halves hold their fingers as separate devices. dac_lineari
 back to gmin stepping at nearly every one of its 256 points, about 5 CPU-minutes a run over 25
 runs, and it is the next thing to cut.
 
-**Not run or not met.** doc/crossings.md and doc/adc_mismatch.md are not written yet: their make
-targets exist and were tried on single cases only. The model bench and its parameter fit are not
-built. These and every figure that misses are listed with their reasons in signoff/pending, which
-`make test` prints after the sign-off runs.
+**Not run or not met.** doc/crossings.md is written by `make crossings` (25 Dec 2026, schematic
+halves): every row held at its ten cases but bias_startup at typical process, 1.98 V and 85 C
+(10.39 us against 10 us), which stays in signoff/pending. doc/adc_mismatch.md is not written yet:
+its make target exists and was tried on single cases only. The model bench and its parameter fit
+are not built. These and every figure that misses are listed with their reasons in
+signoff/pending, which `make test` prints after the sign-off runs.

@@ -8,7 +8,7 @@ Both halves share one floorplan. From bottom to top:
 
 | Row | Content |
 |---|---|
-| Source array | the eight coarse sources as four rows of eight two-finger units; each source has one unit in every row, and the units at (row, column) and (3 - row, 7 - column) belong to the same source, so linear gradients cancel in both directions; a dummy gate ends each row; below each row a channel holds one metal 2 track a source |
+| Source array | the eight coarse sources as four rows of eight two-finger units; each source has one unit in every row, and the units at (row, column) and (3 - row, 7 - column) belong to the same source, so linear gradients cancel in both directions; a dummy gate ends each row, and in the P half each row is four pieces of two units with a dummy gate at both ends of each piece and a well tap between pieces; below each row a channel holds one metal 2 track a source |
 | Divider | sixteen two-finger units in the order 8 4 8 2 8 4 8 1, spare 8 4 8 2 8 4 8 (by the leg each feeds), a dummy gate at each end |
 | Cascodes | one four-finger cascode at the foot of each source's column; the half-unit cascode under its steering pair |
 | Switches | each source's output, segment and dump switch, the five steering pairs and the spare dump switch |
@@ -16,14 +16,30 @@ Both halves share one floorplan. From bottom to top:
 | Drivers | each switch's driver straight above it, pull-up under pull-down, with the steering inverters beside them |
 | Buffers | one buf_1 a control input; the port labels sit at the top |
 
-The mirror line decaps, the half-unit source and, in the P half, the dump_low decap and the 75 um res_high_po_0p35 filter lie left of the array under the steering columns. An outer substrate ring carries vss, and an inner ring around the sources carries vdd (n-tap, P half) or vss (p-tap, N half). More taps run along every channel, between the cascodes, beside each decap and over the driver nfets, so that no diffusion lies more than 15 um from a tap of its kind.
+The mirror line decaps, the half-unit source and, in the P half, the dump_low decap and the 75 um res_high_po_0p35 filter lie left of the array under the steering columns. An outer substrate ring carries vss, and an inner ring around the sources carries vdd (n-tap, P half) or vss (p-tap, N half). More taps run along every channel, beside each piece of a P source row, between the cascodes, beside each decap and over the driver nfets, so that no diffusion lies more than 15 um from a tap of its kind.
 
-Each coarse source is drawn as eight fingers of 10 um by 8 um in the P half and eight of 2 um by 10 um in the N half, its cascode as four fingers (10 um and 4 um) and each divider unit as two (4 um and 8 um). LVS compares the total width of parallel fingers, but the extracted netlist keeps each finger, and the kit's models give a narrow finger another current than a wide device of the same W/L. The bias's P reference, replica and N diode therefore have to be fingers of the same width as the source units, or the extracted halves' levels leave the schematic's (doc/notes/dac-source-finger-width.md).
+Each coarse source is drawn as eight fingers of 40 um by 4 um in the P half and eight of 2 um by 10 um in the N half, its cascode as four fingers (20 um and 4 um) and each divider unit as two (4 um and 8 um). The channel taps reach only 15 um into a row, so the P half's 40 um fingers need the taps between the pieces of each row. The array is then narrower than the cascode columns and the divider, and the inner ring is drawn around the widest of them. LVS compares the total width of parallel fingers, but the extracted netlist keeps each finger, and the kit's models give a narrow finger another current than a wide device of the same W/L. The bias's P reference, replica and N diode therefore have to be fingers of the same width as the source units, or the extracted halves' levels leave the schematic's (doc/notes/dac-source-finger-width.md).
 
 | Cell | Width x height (um) | Devices matched |
 |---|---|---|
-| dac_p_half | 242.5 x 118.9 | 269 |
-| dac_n_half | 278.5 x 79.5 | 315 |
+| dac_p_half | 243.2 x 248.9 | 325 |
+| dac_n_half | 278.5 x 79.5 | 371 |
+
+## Inner net names
+
+The extracted netlist names its inner nets after the schematic's through netgen's match: the schematic's xsource0/node becomes xsource0_node in build/extracted/dac_p_half.spice, and signoff maps a bench's xp.xsource0.node onto it. The drawing also names the nets that the benches probe, as text on the metal's label datatype (5) with no pin shape, so that none of them is a port.
+
+| Net | Metal | Place |
+|---|---|---|
+| xsource0_node to xsource7_node | metal 3 | each column's node riser, 2 um under the cascode |
+| xsource0_tap to xsource7_tap | metal 1 | each column's tap bar, over the cascode's first strip |
+| leg8, leg4, leg2, leg1, spare | metal 3 | each leg's riser, 1 um under the tap bars |
+| segment | metal 2 | the segment rail |
+| half_node | metal 3 | the half-unit's riser, 1 um under its cascode |
+| half_tap | metal 1 | the half-unit cascode's tap bar |
+| dump_low | metal 3 | its riser, 1 um under its rail (P half only) |
+
+While LVS matches, the texts change nothing in the netlist, since the match names every net. When the match fails, signoff still ties a labelled net to its text, so a bench finds it, and the LVS report names the open nets by their labels. A text therefore carries the flat name with an underscore (xsource0_node, not xsource0/node), which is what a bench's xp.xsource0.node becomes.
 
 ## Use
 
@@ -36,9 +52,26 @@ The schematic copies in build/layout/schematic/ are the cells without their esti
 
 ## Results
 
-`signoff run signoff/skasegadc_dac.toml --only drawn` on 25 Dec 2026 found no DRC error in KLayout or in Magic in either half, and netgen matched both halves to their schematics. Magic's extraction gave 4313 fF of wiring capacitance in dac_p_half and 1292 fF in dac_n_half, most of it between vdd and vss (3.05 pF in the P half, largely its n-well). The summing node carries 73 fF in the P half and 52 fF in the N half (4 fF and 1 fF of it to segment), and vb carries 255 fF to vdd in the P half and 205 fF to vss in the N half.
+`signoff run signoff/skasegadc_dac.toml --only drawn` on 25 Dec 2026, with the P half at its present sizes and the inner net names drawn (sources of eight 40 um by 4 um fingers, cascodes of 80 um by 1 um), found no DRC error in KLayout or in Magic in either half, and netgen matched both halves to their schematics. Magic's extraction gave 8288 fF of wiring capacitance in dac_p_half and 1292 fF in dac_n_half, most of it between vdd and vss (6.50 pF in the P half, largely its n-well). The summing node carries 73 fF in the P half and 52 fF in the N half (4 fF and 1 fF of it to segment), and vb carries 359 fF to vdd in the P half and 205 fF to vss in the N half.
 
 The planted fault tests/faults/layout_dropped_via.patch drops the second via under every cascode's source bar, and LVS fails on both halves.
+
+dac_psrr and dac_linearity ran at typical on the extracted halves, with bias, I-V converter and sample-and-hold as schematics, from a configuration that gives both halves their layout, their schematic copy and parasitics = "c". Every probed net was found under its name, and no run of dac_linearity reported a convergence warning. One ngspice thread a run; the times include the extraction.
+
+| Figure | Extracted | Schematic | Limit |
+|---|---|---|---|
+| dac_psrr.psrr_db | 33.53 | 32.49 | at least 30 |
+| dac_linearity.sat_margin_min_mv | 68.40 | 68.47 | at least 15 |
+| dac_linearity.inl_max_lsb | 0.166 | 0.154 | at most 1 |
+| dac_linearity.gain_p_error_lsb | -0.226 | -0.222 | |
+| dac_linearity.gain_n_error_lsb | -0.523 | -0.466 | |
+| dac_linearity.gain_error_max_lsb | 0.523 | 0.466 | at most 0.127 |
+| dac_psrr, wall time | 42 s | 14 s | |
+| dac_linearity without samples, wall time | 91 s | 61 s | |
+
+Over 20 mismatch samples on the extracted halves, sat_margin_min_mv ran from 63.4 to 71.6 mV (sigma 2.0), inl_max_lsb from 0.166 to 0.304 LSB, gain_p_error_lsb from -0.744 to 0.121 LSB (sigma 0.237) and gain_n_error_lsb from -1.018 to -0.167 LSB (sigma 0.267). The 21 runs took 19 min 8 s on two cores, 2214 s of CPU in all. signoff judged neither gain spread row, since both figures are signed and the rows set only a maximum.
+
+The operating points, run times and dac_psrr figures below were taken with the earlier P half (sources of eight 10 um by 8 um fingers, cascodes of 40 um by 1 um) and have not been rerun at the present sizes.
 
 Operating points at eleven words, with the bias and the I-V converter as schematics, were compared between the schematic and the extracted halves (output level in LSB, extracted minus schematic). The rows with single references use the bias as it stands. In the rows with fingered references the extracted halves run with a copy of the bias whose reference, replica and N diode are fingers of the source units' width, against the schematic halves with the bias as it stands. cells/bias.spice does not carry that change yet. With the same copy of the bias, adc_dc at slow_hot on the extracted halves converted the eight quiet inputs within 1 LSB (253 read 254, the others exactly) and moved by at most 1 LSB under the supply ripple, where the single references had read +4 at code 2, +3 at 37, +1 at 91, +7 at 164, +16 at 218 and +2 at 253.
 

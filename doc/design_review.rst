@@ -173,7 +173,9 @@ figure.
        last, the configurations in series.
      - medium
      - The lock lists the longest rows first, and make test starts both configurations side by
-       side. Open: dac_linearity still falls back to gmin stepping.
+       side; dac_linearity steps gmin only at fast_cold. The clean-clone run of 25 Dec 2026 took
+       28 min 38 s with the schematic halves. Open: the extracted halves' adc_dc alone takes 33
+       minutes.
      - the timed clean-clone .ci/run in the README
    * - 22
      - autozero_loop and comparator_decision stood an ideal current source, 100 MOhm and 1 pF in

@@ -28,34 +28,33 @@ reference, so the LSB does not move with resistor process or temperature.
 ## Results
 
 Every row of both configurations at every corner is in doc/results.md, written by
-measure/results.py from the values of the clean-clone `.ci/run` of 25 Dec 2026 (commit eea7b4b,
-`signoff run` of both configurations). All figures there are from the schematic netlists (every
-block as transistors, junction areas and estimated wire loads, the logic in d_cosim), except the
-drawn configuration's dac_psrr, which is from the extracted DAC halves. The main rows:
+measure/results.py from the values of the clean-clone `.ci/run` of 25 Dec 2026 (commit a781c81,
+`signoff run` of both configurations). The converter's figures there are from the schematic
+netlists (every block as transistors, junction areas and estimated wire loads, the logic in
+d_cosim); the drawn configuration's dac_psrr is from the extracted DAC halves. The main rows:
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
-| adc_dc | at most 1 LSB | 1 LSB at four corners, 2 LSB at fast_hot (missed, pending) | fast_hot | schematic |
-| adc_supply_ripple | at most 1 LSB | 1 LSB at every corner | all five | schematic |
-| power | at most 2.4 mW | 1.283 mW | typical | schematic |
-| dac_dnl | at most 0.6 LSB, 20 samples | 0.260 LSB | typical samples | schematic |
-| dac_inl | at most 1 LSB | 0.30 LSB at four corners, 2.06 LSB at fast_hot (missed, pending) | fast_hot | schematic |
-| dac_settling | at most 45 ns | 30.4 ns | fast_hot | schematic |
-| iv, bias and auto-zero phase margins | at least 55 deg | 59.3, 72.4 and 78.0 deg | fast_hot, fast_hot, slow_cold | schematic |
-| bias_startup | at most 10 us | 5.49 us | fast_hot | schematic |
-| dac_psrr | at least 30 dB | 31.0 dB at four corners, 18.0 dB at fast_hot (missed, pending) | fast_hot | schematic |
-| dac_psrr (drawn configuration) | at least 30 dB | 30.9 dB at four corners, 17.3 dB at fast_hot (missed, pending) | fast_hot | extracted DAC halves |
-| dac_gain_error (project row) | at most 0.127 LSB | 0.58 to 1.15 LSB, 4.58 LSB at fast_hot (missed, pending) | fast_hot | schematic |
-| dac_gain_spread_p, _n (project rows) | at most 0.76 LSB, 3 sigma | 1.36 and 1.34 LSB (missed, pending) | typical samples | schematic |
-| comparator_decision, _time (project rows) | no error; at most 12 ns | 0 errors; 0.98 ns | slow_cold | schematic |
-| comparator_noise | stretch, no limit | 132.5 uV rms, a .noise estimate with the summing node's noise | slow_hot | schematic |
+| adc_dc | at most 1 LSB | 0 LSB at four corners, 1 LSB at fast_cold | fast_cold | schematic |
+| adc_supply_ripple | at most 1 LSB | 0 or 1 LSB | typical, fast_cold | schematic |
+| power | at most 2.4 mW | 1.769 mW | typical | schematic |
+| dac_dnl | at most 0.6 LSB, 20 samples | 0.249 LSB | typical sample 17 | schematic |
+| dac_inl | at most 1 LSB | 0.366 LSB | fast_cold | schematic |
+| dac_settling | at most 45 ns | 39.0 ns | slow_hot | schematic |
+| iv, bias and auto-zero phase margins | at least 55 deg | 61.0, 68.4 and 78.1 deg | fast_hot, fast_cold, slow_cold | schematic |
+| bias_startup | at most 10 us | 9.80 us | slow_hot | schematic |
+| dac_psrr | at least 30 dB | 32.0 dB | slow_cold | schematic |
+| dac_psrr (drawn configuration) | at least 30 dB | 32.5 dB | slow_cold | extracted DAC halves |
+| dac_saturation_margin (project row) | at least 15 mV | 58.9 mV | slow_cold | schematic |
+| dac_gain_error (project row) | at most 0.127 LSB | 0.1268 LSB | fast_cold | schematic |
+| dac_gain_spread_p, _n (project rows) | at most 0.254 LSB, sigma of 20 samples | 0.305 and 0.309 LSB (missed, pending) | typical samples | schematic |
+| comparator_decision, _time (project rows) | no error; at most 12 ns | 0 errors; 0.96 ns | slow_cold | schematic |
+| comparator_noise | stretch, no limit | 128.5 uV rms, a .noise estimate with the summing node's noise | slow_hot | schematic |
 | logic rows | no failure or violation, no negative slack | 0 failures, 0 violations, slack 0.179 ns slow and 0.182 ns fast | | RTL, routed sky130hd |
 
-The fast_hot misses come from the DAC's cascode biases, which are fixed-current diodes and a
-resistor drop and leave the sources short of headroom at 1.62 V with fast devices and 85 C; the
-gain rows miss through the short resistor units and the single-device mirror references. Both
-reworks are open in signoff/pending, with the model rows, the crossings and the converter's
-mismatch record.
+Every row holds at the five corners except the two gain spread rows, which the halves' own
+sources set (doc/notes/bias-reference-copies.md). They are open in signoff/pending with the model
+rows, the converter's rows on the extracted halves and the converter's mismatch record.
 
 ## Tools
 
@@ -173,18 +172,18 @@ first valid code after reset is judged in the project's row adc_first_code.
 Three faults are planted by `signoff run` in a copy of the project, and the CI run above caught all
 three: tests/faults/dac_word_is_trial.patch drives the DAC with the trial word instead of the trial
 minus one and must fail logic_bench; tests/faults/iv_feedback_capacitor_missing.patch removes the
-capacitor across the I-V converter's feedback resistor and must fail iv_amp_phase_margin (22.6 deg
+capacitor across the I-V converter's feedback resistor and must fail iv_amp_phase_margin (29.5 deg
 at typical in a hand run of iv_loop); tests/faults/layout_dropped_via.patch drops the second via
 under every cascode's source bar in the layout script and must fail LVS of the drawn halves. The
 circuit fault that moves a model figure waits for the model and is pending.
 
-**Run time.** The clean-clone `.ci/run` of 25 Dec 2026 (empty HOME, both configurations side by
-side) took 43 min 26 s of wall time and 258 CPU-minutes on eight cores, against the aim of 30
-minutes. The five adc_dc runs take 18 to 20 minutes each on one thread on the schematic; one
-adc_dc run at slow_hot with the extracted halves took 29 min 27 s (25.6 minutes with fingered bias references in a trial copy of the cells),
-because the extracted halves hold their fingers as separate devices. dac_linearity still falls
-back to gmin stepping at nearly every one of its 256 points, about 5 CPU-minutes a run over 25
-runs, and it is the next thing to cut.
+**Run time.** The clean-clone `.ci/run` of 25 Dec 2026 on commit a781c81 (empty HOME, both
+configurations side by side, schematic halves in signoff/skasegadc.toml) took 28 min 38 s of wall
+time and 213 CPU-minutes on eight cores. The five adc_dc runs, about 20 minutes each on one thread,
+set the floor; dac_linearity falls back to gmin stepping only at fast_cold, where it takes about
+13 CPU-minutes, and solves every point directly at the other corners and in the 20 samples. One
+adc_dc run at slow_hot on the extracted halves took 33 min 8 s on one thread, so the converter's
+rows on the extracted halves would not fit 30 minutes as they stand.
 
 **Not run or not met.** doc/crossings.md is written by `make crossings` (25 Dec 2026, schematic
 halves): every row held at its ten cases but bias_startup at typical process, 1.98 V and 85 C

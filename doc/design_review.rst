@@ -173,8 +173,8 @@ figure.
        last, the configurations in series.
      - medium
      - The lock lists the longest rows first, and make test starts both configurations side by
-       side; dac_linearity steps gmin only at fast_cold. The clean-clone run of 25 Dec 2026 took
-       28 min 38 s with the schematic halves. Open: the extracted halves' adc_dc alone takes 33
+       side; dac_linearity steps gmin only at fast_cold. Two clean-clone runs of 25 Dec 2026 took
+       28 min 38 s and 31 min 12 s with the schematic halves. Open: the extracted halves' adc_dc alone takes 33
        minutes.
      - the timed clean-clone .ci/run in the README
    * - 22

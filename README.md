@@ -179,8 +179,9 @@ circuit fault that moves a model figure waits for the model and is pending.
 
 **Run time.** The clean-clone `.ci/run` of 25 Dec 2026 on commit a781c81 (empty HOME, both
 configurations side by side, schematic halves in signoff/skasegadc.toml) took 28 min 38 s of wall
-time and 213 CPU-minutes on eight cores. The five adc_dc runs, about 20 minutes each on one thread,
-set the floor; dac_linearity falls back to gmin stepping only at fast_cold, where it takes about
+time and 213 CPU-minutes on eight cores; a second one on the commit that wrote these results took
+31 min 12 s and 228 CPU-minutes. The five adc_dc runs, 20 to 30 minutes each on one thread in the
+two runs, set the floor; dac_linearity falls back to gmin stepping only at fast_cold, where it takes about
 13 CPU-minutes, and solves every point directly at the other corners and in the 20 samples. One
 adc_dc run at slow_hot on the extracted halves took 33 min 8 s on one thread, so the converter's
 rows on the extracted halves would not fit 30 minutes as they stand.

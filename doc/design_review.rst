@@ -240,7 +240,7 @@ figure.
        doc/notes/bias-reference-copies.md
    * - 29
      - Both halves' gain spreads stay near 0.31 LSB rms on the schematic (0.22 and 0.26 LSB on the
-       extracted halves) against 0.254 LSB: the P coarse sources run near weak inversion, and the N
+       extracted halves) against 0.253 LSB: the P coarse sources run near weak inversion, and the N
        coarse sources of eight 2 um by 10 um fingers and the replica's N diodes match to about
        0.4 % a source.
      - medium

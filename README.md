@@ -47,7 +47,7 @@ d_cosim); the drawn configuration's dac_psrr is from the extracted DAC halves. T
 | dac_psrr (drawn configuration) | at least 30 dB | 32.5 dB | slow_cold | extracted DAC halves |
 | dac_saturation_margin (project row) | at least 15 mV | 58.9 mV | slow_cold | schematic |
 | dac_gain_error (project row) | at most 0.127 LSB | 0.1268 LSB | fast_cold | schematic |
-| dac_gain_spread_p, _n (project rows) | at most 0.254 LSB, sigma of 20 samples | 0.305 and 0.309 LSB (missed, pending) | typical samples | schematic |
+| dac_gain_spread_p, _n (project rows) | at most 0.253 LSB, sigma of 20 samples | 0.305 and 0.309 LSB (missed, pending) | typical samples | schematic |
 | comparator_decision, _time (project rows) | no error; at most 12 ns | 0 errors; 0.96 ns | slow_cold | schematic |
 | comparator_noise | stretch, no limit | 128.5 uV rms, a .noise estimate with the summing node's noise | slow_hot | schematic |
 | logic rows | no failure or violation, no negative slack | 0 failures, 0 violations, slack 0.179 ns slow and 0.182 ns fast | | RTL, routed sky130hd |

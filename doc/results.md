@@ -26,8 +26,8 @@ Rows of signoff/skasegadc.toml:
 | comparator_noise | printed (stretch) | 101.9 | 128.5 | 112.9 | 92.06 | 107.9 |  | uV | schematic |
 | dac_saturation_margin | at least 15 | 68.47 | 59.88 | 58.91 | 71.48 | 76.65 |  | mV | schematic |
 | dac_gain_error | at most 0.127 | 0.05948 | 0.01766 | 0.09837 | 0.1268 | 0.08656 |  | LSB | schematic |
-| dac_gain_spread_p | at most 0.254, 20 samples (sigma) |  |  |  |  |  | typical, sigma of 20 samples 0.3047 | LSB | schematic |
-| dac_gain_spread_n | at most 0.254, 20 samples (sigma) |  |  |  |  |  | typical, sigma of 20 samples 0.3092 | LSB | schematic |
+| dac_gain_spread_p | at most 0.253, 20 samples (sigma) |  |  |  |  |  | typical, sigma of 20 samples 0.3047 | LSB | schematic |
+| dac_gain_spread_n | at most 0.253, 20 samples (sigma) |  |  |  |  |  | typical, sigma of 20 samples 0.3092 | LSB | schematic |
 | comparator_decision | at most 0 | 0 | 0 | 0 | 0 | 0 |  |  | schematic |
 | comparator_decision_time | at most 12 | 0.5744 | 0.8992 | 0.9606 | 0.4379 | 0.6406 |  | ns | schematic |
 | sampling_switch_resistance | at most 13000 | 90.71 | 131.8 | 102 | 52.27 | 113.4 |  | Ohm | schematic |

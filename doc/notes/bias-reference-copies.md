@@ -1,6 +1,6 @@
 # Bias: eight reference copies and the start-up that followed
 
-The 20 mismatch samples of dac_linearity at slow_cold (schematic, bias with four copies of a P coarse source as the mirror reference and four in the P-to-N replica) gave each half's full-scale gain error a standard deviation of 0.326 LSB (P) and 0.294 LSB (N) against the budget's 0.254 LSB, and the two halves' errors correlated by 0.68. The common part, about 0.25 LSB, is what the halves share: the mirror reference and the bias to feedback resistor ratio. The P coarse sources run near weak inversion (eight 40 um by 4 um fingers at 16 uA), where their current matches to about 0.4 % a source, so a reference of four copies carries about 0.2 % on its own.
+The 20 mismatch samples of dac_linearity at slow_cold (schematic, bias with four copies of a P coarse source as the mirror reference and four in the P-to-N replica) gave each half's full-scale gain error a standard deviation of 0.326 LSB (P) and 0.294 LSB (N) against the budget's 0.253 LSB, and the two halves' errors correlated by 0.68. The common part, about 0.25 LSB, is what the halves share: the mirror reference and the bias to feedback resistor ratio. The P coarse sources run near weak inversion (eight 40 um by 4 um fingers at 16 uA), where their current matches to about 0.4 % a source, so a reference of four copies carries about 0.2 % on its own.
 
 The reference and the replica now have eight copies each, and the bias resistor is two strings of 18 units instead of 36 so that it carries the reference's 128 uA at the same 0.9 V; the feedback resistor's two strings of eight stay as they were, 2.25 times smaller. The change adds about 128 uA from the supply.
 

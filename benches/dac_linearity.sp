@@ -24,10 +24,10 @@ vcode code 0 127
 .include $ROOT/build/dac/select_sweep.inc
 
 * starting point
-* In HSPICE compatibility ngspice solves every sweep point from scratch, and
-* from there these loops of high gain need gmin stepping. Nodesets on the
-* nets that do not move with the word let each point converge directly.
-* They are set to the operating point that the run first finds at word 127.
+* From rest these loops of high gain need gmin stepping. Nodesets on the nets
+* that do not move with the word start each sweep and any word solved again
+* near that point. They are set to the operating point that the run first
+* finds at word 127.
 .param start_vbp=0
 .param start_vbpc=0
 .param start_vbn=0
@@ -266,396 +266,104 @@ set sat_margin_n_divider_mv = 1e6
 set sat_margin_n_half_source_mv = 1e6
 set sat_margin_n_half_cascode_mv = 1e6
 
-* words 0 to 127, the P half active
-* A sweep solves each word from the nodesets. Where it stops, at fast_cold
-* with the P half active, the P switches' gates and taps swing too far on
-* the way, and each word is solved as an operating point with node damping,
-* which a sweep does not apply.
-dc vcode 0 127 1
-set swept = no
-if length(v(out)) = 128
-  set swept = yes
-  wrdata dac_levels.txt v(out)
-  set appendwrite
-  let margin = vecmin(v(vdd) - v(xp.xsource0.node) - abs(@m.xprobe_p_source0.msky130_fd_pr__pfet_01v8[vdsat]))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource1.node) - abs(@m.xprobe_p_source1.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource2.node) - abs(@m.xprobe_p_source2.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource3.node) - abs(@m.xprobe_p_source3.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource4.node) - abs(@m.xprobe_p_source4.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource5.node) - abs(@m.xprobe_p_source5.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource6.node) - abs(@m.xprobe_p_source6.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource7.node) - abs(@m.xprobe_p_source7.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_p_source_mv
-    set sat_margin_p_source_mv = "$&margin"
-  end
-  let margin = vecmin(v(xp.xsource0.node) - v(xp.xsource0.tap) - abs(@m.xprobe_p_cascode0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  let margin = min(margin, vecmin(v(xp.xsource1.node) - v(xp.xsource1.tap) - abs(@m.xprobe_p_cascode1.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource2.node) - v(xp.xsource2.tap) - abs(@m.xprobe_p_cascode2.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource3.node) - v(xp.xsource3.tap) - abs(@m.xprobe_p_cascode3.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource4.node) - v(xp.xsource4.tap) - abs(@m.xprobe_p_cascode4.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource5.node) - v(xp.xsource5.tap) - abs(@m.xprobe_p_cascode5.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource6.node) - v(xp.xsource6.tap) - abs(@m.xprobe_p_cascode6.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource7.node) - v(xp.xsource7.tap) - abs(@m.xprobe_p_cascode7.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_p_cascode_mv
-    set sat_margin_p_cascode_mv = "$&margin"
-  end
-  let margin = vecmin(v(xp.segment) - v(xp.leg8) - abs(@m.xprobe_p_divider_leg8.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  let margin = min(margin, vecmin(v(xp.segment) - v(xp.leg4) - abs(@m.xprobe_p_divider_leg4.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.segment) - v(xp.leg2) - abs(@m.xprobe_p_divider_leg2.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.segment) - v(xp.leg1) - abs(@m.xprobe_p_divider_leg1.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.segment) - v(xp.spare) - abs(@m.xprobe_p_divider_spare.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_p_divider_mv
-    set sat_margin_p_divider_mv = "$&margin"
-  end
-  let margin = vecmin(v(vdd) - v(xp.half_node) - abs(@m.xprobe_p_half_source.msky130_fd_pr__pfet_01v8[vdsat]))
-  let margin = 1000 * margin
-  if margin < $sat_margin_p_half_source_mv
-    set sat_margin_p_half_source_mv = "$&margin"
-  end
-  let margin = vecmin(v(xp.half_node) - v(xp.half_tap) - abs(@m.xprobe_p_half_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  let margin = 1000 * margin
-  if margin < $sat_margin_p_half_cascode_mv
-    set sat_margin_p_half_cascode_mv = "$&margin"
-  end
-  let margin = vecmin(v(xn.xsource0.node) - 0 - abs(@m.xprobe_n_source0.msky130_fd_pr__nfet_01v8[vdsat]))
-  let margin = min(margin, vecmin(v(xn.xsource1.node) - 0 - abs(@m.xprobe_n_source1.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource2.node) - 0 - abs(@m.xprobe_n_source2.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource3.node) - 0 - abs(@m.xprobe_n_source3.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource4.node) - 0 - abs(@m.xprobe_n_source4.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource5.node) - 0 - abs(@m.xprobe_n_source5.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource6.node) - 0 - abs(@m.xprobe_n_source6.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource7.node) - 0 - abs(@m.xprobe_n_source7.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_n_source_mv
-    set sat_margin_n_source_mv = "$&margin"
-  end
-  let margin = vecmin(v(xn.xsource0.tap) - v(xn.xsource0.node) - abs(@m.xprobe_n_cascode0.msky130_fd_pr__nfet_01v8[vdsat]))
-  let margin = min(margin, vecmin(v(xn.xsource1.tap) - v(xn.xsource1.node) - abs(@m.xprobe_n_cascode1.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource2.tap) - v(xn.xsource2.node) - abs(@m.xprobe_n_cascode2.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource3.tap) - v(xn.xsource3.node) - abs(@m.xprobe_n_cascode3.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource4.tap) - v(xn.xsource4.node) - abs(@m.xprobe_n_cascode4.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource5.tap) - v(xn.xsource5.node) - abs(@m.xprobe_n_cascode5.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource6.tap) - v(xn.xsource6.node) - abs(@m.xprobe_n_cascode6.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource7.tap) - v(xn.xsource7.node) - abs(@m.xprobe_n_cascode7.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_n_cascode_mv
-    set sat_margin_n_cascode_mv = "$&margin"
-  end
-  let margin = vecmin(v(xn.leg8) - v(xn.segment) - abs(@m.xprobe_n_divider_leg8.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  let margin = min(margin, vecmin(v(xn.leg4) - v(xn.segment) - abs(@m.xprobe_n_divider_leg4.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xn.leg2) - v(xn.segment) - abs(@m.xprobe_n_divider_leg2.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xn.leg1) - v(xn.segment) - abs(@m.xprobe_n_divider_leg1.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xn.spare) - v(xn.segment) - abs(@m.xprobe_n_divider_spare.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_n_divider_mv
-    set sat_margin_n_divider_mv = "$&margin"
-  end
-  let margin = vecmin(v(xn.half_node) - 0 - abs(@m.xprobe_n_half_source.msky130_fd_pr__nfet_01v8[vdsat]))
-  let margin = 1000 * margin
-  if margin < $sat_margin_n_half_source_mv
-    set sat_margin_n_half_source_mv = "$&margin"
-  end
-  let margin = vecmin(v(xn.half_tap) - v(xn.half_node) - abs(@m.xprobe_n_half_cascode.msky130_fd_pr__nfet_01v8[vdsat]))
-  let margin = 1000 * margin
-  if margin < $sat_margin_n_half_cascode_mv
-    set sat_margin_n_half_cascode_mv = "$&margin"
-  end
-end
-destroy
-if $swept eq no
-  option nodedamping
-  foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99 100 101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120 121 122 123 124 125 126 127
-    alter vcode dc = $word
-    op
-    let code = $word
-    setscale code
+* each half in a sweep of its own, from the nodesets at word 127
+* A sweep continues from its last word. Where a fine select flips with the
+* I-V loop closed and Newton loses the loop, the gmin and source stepping
+* turned on above solves the word; a sweep that still stops voids the run.
+foreach first 0 128
+  let last = $first + 127
+  dc vcode $first $&last 1
+  if length(v(out)) = 128
     wrdata dac_levels.txt v(out)
     set appendwrite
-    let margin = v(vdd) - v(xp.xsource0.node) - abs(@m.xprobe_p_source0.msky130_fd_pr__pfet_01v8[vdsat])
-    let margin = min(margin, v(vdd) - v(xp.xsource1.node) - abs(@m.xprobe_p_source1.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource2.node) - abs(@m.xprobe_p_source2.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource3.node) - abs(@m.xprobe_p_source3.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource4.node) - abs(@m.xprobe_p_source4.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource5.node) - abs(@m.xprobe_p_source5.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource6.node) - abs(@m.xprobe_p_source6.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource7.node) - abs(@m.xprobe_p_source7.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin = vecmin(v(vdd) - v(xp.xsource0.node) - abs(@m.xprobe_p_source0.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin = min(margin, vecmin(v(vdd) - v(xp.xsource1.node) - abs(@m.xprobe_p_source1.msky130_fd_pr__pfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(vdd) - v(xp.xsource2.node) - abs(@m.xprobe_p_source2.msky130_fd_pr__pfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(vdd) - v(xp.xsource3.node) - abs(@m.xprobe_p_source3.msky130_fd_pr__pfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(vdd) - v(xp.xsource4.node) - abs(@m.xprobe_p_source4.msky130_fd_pr__pfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(vdd) - v(xp.xsource5.node) - abs(@m.xprobe_p_source5.msky130_fd_pr__pfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(vdd) - v(xp.xsource6.node) - abs(@m.xprobe_p_source6.msky130_fd_pr__pfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(vdd) - v(xp.xsource7.node) - abs(@m.xprobe_p_source7.msky130_fd_pr__pfet_01v8[vdsat])))
     let margin = 1000 * margin
     if margin < $sat_margin_p_source_mv
       set sat_margin_p_source_mv = "$&margin"
     end
-    let margin = v(xp.xsource0.node) - v(xp.xsource0.tap) - abs(@m.xprobe_p_cascode0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let margin = min(margin, v(xp.xsource1.node) - v(xp.xsource1.tap) - abs(@m.xprobe_p_cascode1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource2.node) - v(xp.xsource2.tap) - abs(@m.xprobe_p_cascode2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource3.node) - v(xp.xsource3.tap) - abs(@m.xprobe_p_cascode3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource4.node) - v(xp.xsource4.tap) - abs(@m.xprobe_p_cascode4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource5.node) - v(xp.xsource5.tap) - abs(@m.xprobe_p_cascode5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource6.node) - v(xp.xsource6.tap) - abs(@m.xprobe_p_cascode6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource7.node) - v(xp.xsource7.tap) - abs(@m.xprobe_p_cascode7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let margin = vecmin(v(xp.xsource0.node) - v(xp.xsource0.tap) - abs(@m.xprobe_p_cascode0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let margin = min(margin, vecmin(v(xp.xsource1.node) - v(xp.xsource1.tap) - abs(@m.xprobe_p_cascode1.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xp.xsource2.node) - v(xp.xsource2.tap) - abs(@m.xprobe_p_cascode2.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xp.xsource3.node) - v(xp.xsource3.tap) - abs(@m.xprobe_p_cascode3.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xp.xsource4.node) - v(xp.xsource4.tap) - abs(@m.xprobe_p_cascode4.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xp.xsource5.node) - v(xp.xsource5.tap) - abs(@m.xprobe_p_cascode5.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xp.xsource6.node) - v(xp.xsource6.tap) - abs(@m.xprobe_p_cascode6.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xp.xsource7.node) - v(xp.xsource7.tap) - abs(@m.xprobe_p_cascode7.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
     let margin = 1000 * margin
     if margin < $sat_margin_p_cascode_mv
       set sat_margin_p_cascode_mv = "$&margin"
     end
-    let margin = v(xp.segment) - v(xp.leg8) - abs(@m.xprobe_p_divider_leg8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let margin = min(margin, v(xp.segment) - v(xp.leg4) - abs(@m.xprobe_p_divider_leg4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.segment) - v(xp.leg2) - abs(@m.xprobe_p_divider_leg2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.segment) - v(xp.leg1) - abs(@m.xprobe_p_divider_leg1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.segment) - v(xp.spare) - abs(@m.xprobe_p_divider_spare.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let margin = vecmin(v(xp.segment) - v(xp.leg8) - abs(@m.xprobe_p_divider_leg8.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+    let margin = min(margin, vecmin(v(xp.segment) - v(xp.leg4) - abs(@m.xprobe_p_divider_leg4.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xp.segment) - v(xp.leg2) - abs(@m.xprobe_p_divider_leg2.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xp.segment) - v(xp.leg1) - abs(@m.xprobe_p_divider_leg1.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xp.segment) - v(xp.spare) - abs(@m.xprobe_p_divider_spare.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
     let margin = 1000 * margin
     if margin < $sat_margin_p_divider_mv
       set sat_margin_p_divider_mv = "$&margin"
     end
-    let margin = v(vdd) - v(xp.half_node) - abs(@m.xprobe_p_half_source.msky130_fd_pr__pfet_01v8[vdsat])
+    let margin = vecmin(v(vdd) - v(xp.half_node) - abs(@m.xprobe_p_half_source.msky130_fd_pr__pfet_01v8[vdsat]))
     let margin = 1000 * margin
     if margin < $sat_margin_p_half_source_mv
       set sat_margin_p_half_source_mv = "$&margin"
     end
-    let margin = v(xp.half_node) - v(xp.half_tap) - abs(@m.xprobe_p_half_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let margin = vecmin(v(xp.half_node) - v(xp.half_tap) - abs(@m.xprobe_p_half_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     let margin = 1000 * margin
     if margin < $sat_margin_p_half_cascode_mv
       set sat_margin_p_half_cascode_mv = "$&margin"
     end
-    let margin = v(xn.xsource0.node) - 0 - abs(@m.xprobe_n_source0.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin = min(margin, v(xn.xsource1.node) - 0 - abs(@m.xprobe_n_source1.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource2.node) - 0 - abs(@m.xprobe_n_source2.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource3.node) - 0 - abs(@m.xprobe_n_source3.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource4.node) - 0 - abs(@m.xprobe_n_source4.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource5.node) - 0 - abs(@m.xprobe_n_source5.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource6.node) - 0 - abs(@m.xprobe_n_source6.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource7.node) - 0 - abs(@m.xprobe_n_source7.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = vecmin(v(xn.xsource0.node) - 0 - abs(@m.xprobe_n_source0.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = min(margin, vecmin(v(xn.xsource1.node) - 0 - abs(@m.xprobe_n_source1.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource2.node) - 0 - abs(@m.xprobe_n_source2.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource3.node) - 0 - abs(@m.xprobe_n_source3.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource4.node) - 0 - abs(@m.xprobe_n_source4.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource5.node) - 0 - abs(@m.xprobe_n_source5.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource6.node) - 0 - abs(@m.xprobe_n_source6.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource7.node) - 0 - abs(@m.xprobe_n_source7.msky130_fd_pr__nfet_01v8[vdsat])))
     let margin = 1000 * margin
     if margin < $sat_margin_n_source_mv
       set sat_margin_n_source_mv = "$&margin"
     end
-    let margin = v(xn.xsource0.tap) - v(xn.xsource0.node) - abs(@m.xprobe_n_cascode0.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin = min(margin, v(xn.xsource1.tap) - v(xn.xsource1.node) - abs(@m.xprobe_n_cascode1.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource2.tap) - v(xn.xsource2.node) - abs(@m.xprobe_n_cascode2.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource3.tap) - v(xn.xsource3.node) - abs(@m.xprobe_n_cascode3.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource4.tap) - v(xn.xsource4.node) - abs(@m.xprobe_n_cascode4.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource5.tap) - v(xn.xsource5.node) - abs(@m.xprobe_n_cascode5.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource6.tap) - v(xn.xsource6.node) - abs(@m.xprobe_n_cascode6.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource7.tap) - v(xn.xsource7.node) - abs(@m.xprobe_n_cascode7.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = vecmin(v(xn.xsource0.tap) - v(xn.xsource0.node) - abs(@m.xprobe_n_cascode0.msky130_fd_pr__nfet_01v8[vdsat]))
+    let margin = min(margin, vecmin(v(xn.xsource1.tap) - v(xn.xsource1.node) - abs(@m.xprobe_n_cascode1.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource2.tap) - v(xn.xsource2.node) - abs(@m.xprobe_n_cascode2.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource3.tap) - v(xn.xsource3.node) - abs(@m.xprobe_n_cascode3.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource4.tap) - v(xn.xsource4.node) - abs(@m.xprobe_n_cascode4.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource5.tap) - v(xn.xsource5.node) - abs(@m.xprobe_n_cascode5.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource6.tap) - v(xn.xsource6.node) - abs(@m.xprobe_n_cascode6.msky130_fd_pr__nfet_01v8[vdsat])))
+    let margin = min(margin, vecmin(v(xn.xsource7.tap) - v(xn.xsource7.node) - abs(@m.xprobe_n_cascode7.msky130_fd_pr__nfet_01v8[vdsat])))
     let margin = 1000 * margin
     if margin < $sat_margin_n_cascode_mv
       set sat_margin_n_cascode_mv = "$&margin"
     end
-    let margin = v(xn.leg8) - v(xn.segment) - abs(@m.xprobe_n_divider_leg8.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let margin = min(margin, v(xn.leg4) - v(xn.segment) - abs(@m.xprobe_n_divider_leg4.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xn.leg2) - v(xn.segment) - abs(@m.xprobe_n_divider_leg2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xn.leg1) - v(xn.segment) - abs(@m.xprobe_n_divider_leg1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xn.spare) - v(xn.segment) - abs(@m.xprobe_n_divider_spare.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+    let margin = vecmin(v(xn.leg8) - v(xn.segment) - abs(@m.xprobe_n_divider_leg8.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+    let margin = min(margin, vecmin(v(xn.leg4) - v(xn.segment) - abs(@m.xprobe_n_divider_leg4.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xn.leg2) - v(xn.segment) - abs(@m.xprobe_n_divider_leg2.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xn.leg1) - v(xn.segment) - abs(@m.xprobe_n_divider_leg1.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
+    let margin = min(margin, vecmin(v(xn.spare) - v(xn.segment) - abs(@m.xprobe_n_divider_spare.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
     let margin = 1000 * margin
     if margin < $sat_margin_n_divider_mv
       set sat_margin_n_divider_mv = "$&margin"
     end
-    let margin = v(xn.half_node) - 0 - abs(@m.xprobe_n_half_source.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin = vecmin(v(xn.half_node) - 0 - abs(@m.xprobe_n_half_source.msky130_fd_pr__nfet_01v8[vdsat]))
     let margin = 1000 * margin
     if margin < $sat_margin_n_half_source_mv
       set sat_margin_n_half_source_mv = "$&margin"
     end
-    let margin = v(xn.half_tap) - v(xn.half_node) - abs(@m.xprobe_n_half_cascode.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin = vecmin(v(xn.half_tap) - v(xn.half_node) - abs(@m.xprobe_n_half_cascode.msky130_fd_pr__nfet_01v8[vdsat]))
     let margin = 1000 * margin
     if margin < $sat_margin_n_half_cascode_mv
       set sat_margin_n_half_cascode_mv = "$&margin"
     end
-    destroy
   end
-  option nonodedamping
-end
-
-* words 128 to 255, the N half active
-dc vcode 128 255 1
-set swept = no
-if length(v(out)) = 128
-  set swept = yes
-  wrdata dac_levels.txt v(out)
-  let margin = vecmin(v(vdd) - v(xp.xsource0.node) - abs(@m.xprobe_p_source0.msky130_fd_pr__pfet_01v8[vdsat]))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource1.node) - abs(@m.xprobe_p_source1.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource2.node) - abs(@m.xprobe_p_source2.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource3.node) - abs(@m.xprobe_p_source3.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource4.node) - abs(@m.xprobe_p_source4.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource5.node) - abs(@m.xprobe_p_source5.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource6.node) - abs(@m.xprobe_p_source6.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(vdd) - v(xp.xsource7.node) - abs(@m.xprobe_p_source7.msky130_fd_pr__pfet_01v8[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_p_source_mv
-    set sat_margin_p_source_mv = "$&margin"
-  end
-  let margin = vecmin(v(xp.xsource0.node) - v(xp.xsource0.tap) - abs(@m.xprobe_p_cascode0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  let margin = min(margin, vecmin(v(xp.xsource1.node) - v(xp.xsource1.tap) - abs(@m.xprobe_p_cascode1.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource2.node) - v(xp.xsource2.tap) - abs(@m.xprobe_p_cascode2.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource3.node) - v(xp.xsource3.tap) - abs(@m.xprobe_p_cascode3.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource4.node) - v(xp.xsource4.tap) - abs(@m.xprobe_p_cascode4.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource5.node) - v(xp.xsource5.tap) - abs(@m.xprobe_p_cascode5.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource6.node) - v(xp.xsource6.tap) - abs(@m.xprobe_p_cascode6.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.xsource7.node) - v(xp.xsource7.tap) - abs(@m.xprobe_p_cascode7.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_p_cascode_mv
-    set sat_margin_p_cascode_mv = "$&margin"
-  end
-  let margin = vecmin(v(xp.segment) - v(xp.leg8) - abs(@m.xprobe_p_divider_leg8.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  let margin = min(margin, vecmin(v(xp.segment) - v(xp.leg4) - abs(@m.xprobe_p_divider_leg4.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.segment) - v(xp.leg2) - abs(@m.xprobe_p_divider_leg2.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.segment) - v(xp.leg1) - abs(@m.xprobe_p_divider_leg1.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xp.segment) - v(xp.spare) - abs(@m.xprobe_p_divider_spare.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_p_divider_mv
-    set sat_margin_p_divider_mv = "$&margin"
-  end
-  let margin = vecmin(v(vdd) - v(xp.half_node) - abs(@m.xprobe_p_half_source.msky130_fd_pr__pfet_01v8[vdsat]))
-  let margin = 1000 * margin
-  if margin < $sat_margin_p_half_source_mv
-    set sat_margin_p_half_source_mv = "$&margin"
-  end
-  let margin = vecmin(v(xp.half_node) - v(xp.half_tap) - abs(@m.xprobe_p_half_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  let margin = 1000 * margin
-  if margin < $sat_margin_p_half_cascode_mv
-    set sat_margin_p_half_cascode_mv = "$&margin"
-  end
-  let margin = vecmin(v(xn.xsource0.node) - 0 - abs(@m.xprobe_n_source0.msky130_fd_pr__nfet_01v8[vdsat]))
-  let margin = min(margin, vecmin(v(xn.xsource1.node) - 0 - abs(@m.xprobe_n_source1.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource2.node) - 0 - abs(@m.xprobe_n_source2.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource3.node) - 0 - abs(@m.xprobe_n_source3.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource4.node) - 0 - abs(@m.xprobe_n_source4.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource5.node) - 0 - abs(@m.xprobe_n_source5.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource6.node) - 0 - abs(@m.xprobe_n_source6.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource7.node) - 0 - abs(@m.xprobe_n_source7.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_n_source_mv
-    set sat_margin_n_source_mv = "$&margin"
-  end
-  let margin = vecmin(v(xn.xsource0.tap) - v(xn.xsource0.node) - abs(@m.xprobe_n_cascode0.msky130_fd_pr__nfet_01v8[vdsat]))
-  let margin = min(margin, vecmin(v(xn.xsource1.tap) - v(xn.xsource1.node) - abs(@m.xprobe_n_cascode1.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource2.tap) - v(xn.xsource2.node) - abs(@m.xprobe_n_cascode2.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource3.tap) - v(xn.xsource3.node) - abs(@m.xprobe_n_cascode3.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource4.tap) - v(xn.xsource4.node) - abs(@m.xprobe_n_cascode4.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource5.tap) - v(xn.xsource5.node) - abs(@m.xprobe_n_cascode5.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource6.tap) - v(xn.xsource6.node) - abs(@m.xprobe_n_cascode6.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = min(margin, vecmin(v(xn.xsource7.tap) - v(xn.xsource7.node) - abs(@m.xprobe_n_cascode7.msky130_fd_pr__nfet_01v8[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_n_cascode_mv
-    set sat_margin_n_cascode_mv = "$&margin"
-  end
-  let margin = vecmin(v(xn.leg8) - v(xn.segment) - abs(@m.xprobe_n_divider_leg8.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  let margin = min(margin, vecmin(v(xn.leg4) - v(xn.segment) - abs(@m.xprobe_n_divider_leg4.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xn.leg2) - v(xn.segment) - abs(@m.xprobe_n_divider_leg2.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xn.leg1) - v(xn.segment) - abs(@m.xprobe_n_divider_leg1.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
-  let margin = min(margin, vecmin(v(xn.spare) - v(xn.segment) - abs(@m.xprobe_n_divider_spare.msky130_fd_pr__nfet_01v8_lvt[vdsat])))
-  let margin = 1000 * margin
-  if margin < $sat_margin_n_divider_mv
-    set sat_margin_n_divider_mv = "$&margin"
-  end
-  let margin = vecmin(v(xn.half_node) - 0 - abs(@m.xprobe_n_half_source.msky130_fd_pr__nfet_01v8[vdsat]))
-  let margin = 1000 * margin
-  if margin < $sat_margin_n_half_source_mv
-    set sat_margin_n_half_source_mv = "$&margin"
-  end
-  let margin = vecmin(v(xn.half_tap) - v(xn.half_node) - abs(@m.xprobe_n_half_cascode.msky130_fd_pr__nfet_01v8[vdsat]))
-  let margin = 1000 * margin
-  if margin < $sat_margin_n_half_cascode_mv
-    set sat_margin_n_half_cascode_mv = "$&margin"
-  end
-end
-destroy
-if $swept eq no
-  option nodedamping
-  foreach word 128 129 130 131 132 133 134 135 136 137 138 139 140 141 142 143 144 145 146 147 148 149 150 151 152 153 154 155 156 157 158 159 160 161 162 163 164 165 166 167 168 169 170 171 172 173 174 175 176 177 178 179 180 181 182 183 184 185 186 187 188 189 190 191 192 193 194 195 196 197 198 199 200 201 202 203 204 205 206 207 208 209 210 211 212 213 214 215 216 217 218 219 220 221 222 223 224 225 226 227 228 229 230 231 232 233 234 235 236 237 238 239 240 241 242 243 244 245 246 247 248 249 250 251 252 253 254 255
-    alter vcode dc = $word
-    op
-    let code = $word
-    setscale code
-    wrdata dac_levels.txt v(out)
-    let margin = v(vdd) - v(xp.xsource0.node) - abs(@m.xprobe_p_source0.msky130_fd_pr__pfet_01v8[vdsat])
-    let margin = min(margin, v(vdd) - v(xp.xsource1.node) - abs(@m.xprobe_p_source1.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource2.node) - abs(@m.xprobe_p_source2.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource3.node) - abs(@m.xprobe_p_source3.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource4.node) - abs(@m.xprobe_p_source4.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource5.node) - abs(@m.xprobe_p_source5.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource6.node) - abs(@m.xprobe_p_source6.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = min(margin, v(vdd) - v(xp.xsource7.node) - abs(@m.xprobe_p_source7.msky130_fd_pr__pfet_01v8[vdsat]))
-    let margin = 1000 * margin
-    if margin < $sat_margin_p_source_mv
-      set sat_margin_p_source_mv = "$&margin"
-    end
-    let margin = v(xp.xsource0.node) - v(xp.xsource0.tap) - abs(@m.xprobe_p_cascode0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let margin = min(margin, v(xp.xsource1.node) - v(xp.xsource1.tap) - abs(@m.xprobe_p_cascode1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource2.node) - v(xp.xsource2.tap) - abs(@m.xprobe_p_cascode2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource3.node) - v(xp.xsource3.tap) - abs(@m.xprobe_p_cascode3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource4.node) - v(xp.xsource4.tap) - abs(@m.xprobe_p_cascode4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource5.node) - v(xp.xsource5.tap) - abs(@m.xprobe_p_cascode5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource6.node) - v(xp.xsource6.tap) - abs(@m.xprobe_p_cascode6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.xsource7.node) - v(xp.xsource7.tap) - abs(@m.xprobe_p_cascode7.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = 1000 * margin
-    if margin < $sat_margin_p_cascode_mv
-      set sat_margin_p_cascode_mv = "$&margin"
-    end
-    let margin = v(xp.segment) - v(xp.leg8) - abs(@m.xprobe_p_divider_leg8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let margin = min(margin, v(xp.segment) - v(xp.leg4) - abs(@m.xprobe_p_divider_leg4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.segment) - v(xp.leg2) - abs(@m.xprobe_p_divider_leg2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.segment) - v(xp.leg1) - abs(@m.xprobe_p_divider_leg1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xp.segment) - v(xp.spare) - abs(@m.xprobe_p_divider_spare.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-    let margin = 1000 * margin
-    if margin < $sat_margin_p_divider_mv
-      set sat_margin_p_divider_mv = "$&margin"
-    end
-    let margin = v(vdd) - v(xp.half_node) - abs(@m.xprobe_p_half_source.msky130_fd_pr__pfet_01v8[vdsat])
-    let margin = 1000 * margin
-    if margin < $sat_margin_p_half_source_mv
-      set sat_margin_p_half_source_mv = "$&margin"
-    end
-    let margin = v(xp.half_node) - v(xp.half_tap) - abs(@m.xprobe_p_half_cascode.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let margin = 1000 * margin
-    if margin < $sat_margin_p_half_cascode_mv
-      set sat_margin_p_half_cascode_mv = "$&margin"
-    end
-    let margin = v(xn.xsource0.node) - 0 - abs(@m.xprobe_n_source0.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin = min(margin, v(xn.xsource1.node) - 0 - abs(@m.xprobe_n_source1.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource2.node) - 0 - abs(@m.xprobe_n_source2.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource3.node) - 0 - abs(@m.xprobe_n_source3.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource4.node) - 0 - abs(@m.xprobe_n_source4.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource5.node) - 0 - abs(@m.xprobe_n_source5.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource6.node) - 0 - abs(@m.xprobe_n_source6.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource7.node) - 0 - abs(@m.xprobe_n_source7.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = 1000 * margin
-    if margin < $sat_margin_n_source_mv
-      set sat_margin_n_source_mv = "$&margin"
-    end
-    let margin = v(xn.xsource0.tap) - v(xn.xsource0.node) - abs(@m.xprobe_n_cascode0.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin = min(margin, v(xn.xsource1.tap) - v(xn.xsource1.node) - abs(@m.xprobe_n_cascode1.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource2.tap) - v(xn.xsource2.node) - abs(@m.xprobe_n_cascode2.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource3.tap) - v(xn.xsource3.node) - abs(@m.xprobe_n_cascode3.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource4.tap) - v(xn.xsource4.node) - abs(@m.xprobe_n_cascode4.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource5.tap) - v(xn.xsource5.node) - abs(@m.xprobe_n_cascode5.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource6.tap) - v(xn.xsource6.node) - abs(@m.xprobe_n_cascode6.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = min(margin, v(xn.xsource7.tap) - v(xn.xsource7.node) - abs(@m.xprobe_n_cascode7.msky130_fd_pr__nfet_01v8[vdsat]))
-    let margin = 1000 * margin
-    if margin < $sat_margin_n_cascode_mv
-      set sat_margin_n_cascode_mv = "$&margin"
-    end
-    let margin = v(xn.leg8) - v(xn.segment) - abs(@m.xprobe_n_divider_leg8.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-    let margin = min(margin, v(xn.leg4) - v(xn.segment) - abs(@m.xprobe_n_divider_leg4.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xn.leg2) - v(xn.segment) - abs(@m.xprobe_n_divider_leg2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xn.leg1) - v(xn.segment) - abs(@m.xprobe_n_divider_leg1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-    let margin = min(margin, v(xn.spare) - v(xn.segment) - abs(@m.xprobe_n_divider_spare.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-    let margin = 1000 * margin
-    if margin < $sat_margin_n_divider_mv
-      set sat_margin_n_divider_mv = "$&margin"
-    end
-    let margin = v(xn.half_node) - 0 - abs(@m.xprobe_n_half_source.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin = 1000 * margin
-    if margin < $sat_margin_n_half_source_mv
-      set sat_margin_n_half_source_mv = "$&margin"
-    end
-    let margin = v(xn.half_tap) - v(xn.half_node) - abs(@m.xprobe_n_half_cascode.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin = 1000 * margin
-    if margin < $sat_margin_n_half_cascode_mv
-      set sat_margin_n_half_cascode_mv = "$&margin"
-    end
-    destroy
-  end
-  option nonodedamping
+  destroy
 end
 
 * least vds - vdsat over every word, in mV

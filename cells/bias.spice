@@ -29,20 +29,25 @@ xload_copy_4 vbp load vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 p
 
 * start-up
 * Until the reference current lifts the feedback node past an lvt threshold,
-* the kick devices pull vbp and vbpc down with about 10 uA each. vbpc needs
-* its own, because its sink follows vbn, which the P replica sets only once
-* its cascodes conduct. Both are off in normal operation, where the sense
-* device holds their gates at vss.
+* the kick node pulls vbp down with about 10 uA, ties vbpc to vbp and ties
+* vbnc to vbpc. vbpc needs its own path, because its sink follows vbn, which
+* the P replica sets only once its cascodes conduct. It is tied to vbp rather
+* than pulled to vss, because its replica recharges the P cascode gates with
+* only the 2 uA that its source has over its sink. vbnc, whose feed turns on
+* only with vbp, then starts near vbpc, 16 mV from its own level at typical.
+* All three are off in normal operation, where the sense device holds their
+* gates at vss.
 xstart_load kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_sense kick feedback vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstart_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstart_kick_cascode vbpc kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_kick_cascode vbpc kick vbp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_share vbnc kick vbpc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * p mirror reference
 * Eight copies of a coarse source, each eight fingers of the drawn width at the
-* source's own drain voltage through a cascode of its own, carry the 128 uA of
-* the bias resistor. Both halves' gains share this bank's mismatch: four
-* copies left a common 0.2 % rms.
+* source's own drain voltage through a cascode of its own (four fingers, as
+* drawn), carry the 128 uA of the bias resistor. Both halves' gains share
+* this bank's mismatch: four copies left a common 0.2 % rms.
 xreference_source1_1 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source1_2 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source1_3 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -51,7 +56,10 @@ xreference_source1_5 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source1_6 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source1_7 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source1_8 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode1 feedback vbpc reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_cascode1_1 feedback vbpc reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode1_2 feedback vbpc reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode1_3 feedback vbpc reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode1_4 feedback vbpc reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source2_1 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source2_2 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source2_3 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -60,7 +68,10 @@ xreference_source2_5 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source2_6 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source2_7 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source2_8 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode2 feedback vbpc reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_cascode2_1 feedback vbpc reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode2_2 feedback vbpc reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode2_3 feedback vbpc reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode2_4 feedback vbpc reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source3_1 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source3_2 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source3_3 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -69,7 +80,10 @@ xreference_source3_5 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source3_6 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source3_7 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source3_8 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode3 feedback vbpc reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_cascode3_1 feedback vbpc reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode3_2 feedback vbpc reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode3_3 feedback vbpc reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode3_4 feedback vbpc reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source4_1 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source4_2 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source4_3 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -78,7 +92,10 @@ xreference_source4_5 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source4_6 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source4_7 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source4_8 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode4 feedback vbpc reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_cascode4_1 feedback vbpc reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode4_2 feedback vbpc reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode4_3 feedback vbpc reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode4_4 feedback vbpc reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source5_1 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source5_2 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source5_3 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -87,7 +104,10 @@ xreference_source5_5 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source5_6 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source5_7 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source5_8 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode5 feedback vbpc reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_cascode5_1 feedback vbpc reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode5_2 feedback vbpc reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode5_3 feedback vbpc reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode5_4 feedback vbpc reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source6_1 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source6_2 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source6_3 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -96,7 +116,10 @@ xreference_source6_5 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source6_6 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source6_7 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source6_8 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode6 feedback vbpc reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_cascode6_1 feedback vbpc reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode6_2 feedback vbpc reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode6_3 feedback vbpc reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode6_4 feedback vbpc reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source7_1 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source7_2 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source7_3 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -105,7 +128,10 @@ xreference_source7_5 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source7_6 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source7_7 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source7_8 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode7 feedback vbpc reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_cascode7_1 feedback vbpc reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode7_2 feedback vbpc reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode7_3 feedback vbpc reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode7_4 feedback vbpc reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source8_1 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source8_2 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source8_3 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -114,7 +140,10 @@ xreference_source8_5 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source8_6 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source8_7 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source8_8 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode8 feedback vbpc reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreference_cascode8_1 feedback vbpc reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode8_2 feedback vbpc reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode8_3 feedback vbpc reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode8_4 feedback vbpc reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 
 * bias resistor, 7.03 kOhm: two strings of 18 res_high_po units of 5.73 um
 * by 12.5 um, 2.25 times the feedback resistor's two strings of eight
@@ -157,8 +186,8 @@ xresistor_b18 resistor_b17 vss vss sky130_fd_pr__res_high_po_5p73 l=12.5
 
 * replica p-to-n mirror
 * eight copies of a P coarse source into eight copies of an N coarse source,
-* diode-connected through their cascodes, every source in fingers of the drawn
-* width
+* diode-connected through their cascodes, every source and cascode in fingers
+* of the drawn width
 * Four N copies left the N half's gain spread at 0.23 % rms; eight halve
 * the diode bank's share of it.
 * The replica's gates see vbp through about 10 kOhm, against their own
@@ -175,7 +204,10 @@ xreplica_source1_5 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source1_6 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source1_7 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source1_8 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode1 vbn vbpc replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_cascode1_1 vbn vbpc replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode1_2 vbn vbpc replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode1_3 vbn vbpc replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode1_4 vbn vbpc replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source2_1 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source2_2 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source2_3 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -184,7 +216,10 @@ xreplica_source2_5 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source2_6 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source2_7 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source2_8 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode2 vbn vbpc replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_cascode2_1 vbn vbpc replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode2_2 vbn vbpc replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode2_3 vbn vbpc replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode2_4 vbn vbpc replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source3_1 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source3_2 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source3_3 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -193,7 +228,10 @@ xreplica_source3_5 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source3_6 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source3_7 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source3_8 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode3 vbn vbpc replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_cascode3_1 vbn vbpc replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode3_2 vbn vbpc replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode3_3 vbn vbpc replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode3_4 vbn vbpc replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source4_1 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source4_2 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source4_3 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -202,7 +240,10 @@ xreplica_source4_5 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source4_6 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source4_7 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source4_8 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode4 vbn vbpc replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_cascode4_1 vbn vbpc replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode4_2 vbn vbpc replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode4_3 vbn vbpc replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode4_4 vbn vbpc replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source5_1 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source5_2 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source5_3 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -211,7 +252,10 @@ xreplica_source5_5 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source5_6 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source5_7 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source5_8 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode5 vbn vbpc replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_cascode5_1 vbn vbpc replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode5_2 vbn vbpc replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode5_3 vbn vbpc replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode5_4 vbn vbpc replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source6_1 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source6_2 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source6_3 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -220,7 +264,10 @@ xreplica_source6_5 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source6_6 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source6_7 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source6_8 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode6 vbn vbpc replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_cascode6_1 vbn vbpc replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode6_2 vbn vbpc replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode6_3 vbn vbpc replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode6_4 vbn vbpc replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source7_1 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source7_2 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source7_3 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -229,7 +276,10 @@ xreplica_source7_5 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source7_6 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source7_7 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source7_8 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode7 vbn vbpc replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xreplica_cascode7_1 vbn vbpc replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode7_2 vbn vbpc replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode7_3 vbn vbpc replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode7_4 vbn vbpc replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source8_1 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source8_2 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source8_3 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -238,8 +288,14 @@ xreplica_source8_5 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source8_6 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source8_7 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source8_8 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode8 vbn vbpc replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xdiode_cascode1 vbn vbnc diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xreplica_cascode8_1 vbn vbpc replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode8_2 vbn vbpc replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode8_3 vbn vbpc replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode8_4 vbn vbpc replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xdiode_cascode1_1 vbn vbnc diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode1_2 vbn vbnc diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode1_3 vbn vbnc diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode1_4 vbn vbnc diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source1_1 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source1_2 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source1_3 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -248,7 +304,10 @@ xdiode_source1_5 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source1_6 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source1_7 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source1_8 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode2 vbn vbnc diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_cascode2_1 vbn vbnc diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode2_2 vbn vbnc diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode2_3 vbn vbnc diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode2_4 vbn vbnc diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source2_1 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source2_2 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source2_3 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -257,7 +316,10 @@ xdiode_source2_5 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source2_6 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source2_7 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source2_8 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode3 vbn vbnc diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_cascode3_1 vbn vbnc diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode3_2 vbn vbnc diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode3_3 vbn vbnc diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode3_4 vbn vbnc diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source3_1 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source3_2 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source3_3 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -266,7 +328,10 @@ xdiode_source3_5 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source3_6 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source3_7 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source3_8 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode4 vbn vbnc diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_cascode4_1 vbn vbnc diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode4_2 vbn vbnc diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode4_3 vbn vbnc diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode4_4 vbn vbnc diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source4_1 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source4_2 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source4_3 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -275,7 +340,10 @@ xdiode_source4_5 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source4_6 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source4_7 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source4_8 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode5 vbn vbnc diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_cascode5_1 vbn vbnc diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode5_2 vbn vbnc diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode5_3 vbn vbnc diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode5_4 vbn vbnc diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source5_1 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source5_2 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source5_3 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -284,7 +352,10 @@ xdiode_source5_5 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source5_6 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source5_7 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source5_8 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode6 vbn vbnc diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_cascode6_1 vbn vbnc diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode6_2 vbn vbnc diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode6_3 vbn vbnc diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode6_4 vbn vbnc diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source6_1 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source6_2 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source6_3 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -293,7 +364,10 @@ xdiode_source6_5 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source6_6 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source6_7 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source6_8 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode7 vbn vbnc diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_cascode7_1 vbn vbnc diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode7_2 vbn vbnc diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode7_3 vbn vbnc diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode7_4 vbn vbnc diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source7_1 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source7_2 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source7_3 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -302,7 +376,10 @@ xdiode_source7_5 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source7_6 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source7_7 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source7_8 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode8 vbn vbnc diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiode_cascode8_1 vbn vbnc diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode8_2 vbn vbnc diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode8_3 vbn vbnc diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode8_4 vbn vbnc diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source8_1 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source8_2 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source8_3 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58

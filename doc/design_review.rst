@@ -5,9 +5,9 @@ The plan was read against the specification before any circuit was drawn, and ea
 shown with a concrete case. The table keeps the failing case, its severity, the fix that the design
 now carries, and the bench or test that shows the fix. Rows 1 to 12 come from the first review of
 the plan; rows 13 to 15 from a second reading of it. Rows 16 to 25 come from the review of the first
-cut, its runs at the range's crossings and the drawing of the DAC halves, and rows 26 to 30 from
-the rework that followed; where a row's fix is still open, signoff/pending carries it with its
-figure.
+cut, its runs at the range's crossings and the drawing of the DAC halves, rows 26 to 30 from the
+rework that followed, and row 31 from putting the extracted halves into the converter's rows.
+Where a row's fix is still open, signoff/pending carries it with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,19 @@ figure.
        against the 300 fF of the estimated wire loads, and dac_step's P half turn-on step settled
        in 43.4 ns at typical and 49.6 ns at slow_hot against 45 ns.
      - high
-     - Open: the converter's rows stay on the schematic halves until the loop and the step hold on
-       the extracted ones.
-     - one `signoff run` with the extracted halves (README, Layout); signoff/pending
+     - A 0.18 pF MIM capacitor on sum in the I-V converter; the halves' schematics carry the
+       extracted wire loads; the converter's configuration simulates the extracted halves. The
+       step is row 31.
+     - iv_loop and dac_step at every corner on the extracted halves;
+       doc/notes/iv-summing-node-load.md
+   * - 31
+     - Every switch driver closed fast and opened slowly, so at a change of the segment source
+       the old source joined the segment node to sum and the new one joined it to the dump path
+       for about 2 ns; the segment node, held by 16 uA, fell by 0.38 V. The halves' schematics
+       also listed divider units, cascodes and switches as single wide devices where the layout
+       draws fingers, which the kit's models treat differently.
+     - high
+     - Each source's seg switch has a driver that opens fast and closes slowly; the halves'
+       schematics and the bias's reference and replica list every device finger by finger as
+       drawn.
+     - dac_step at every corner on the extracted halves; doc/notes/dac-segment-handover.md

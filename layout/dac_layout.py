@@ -16,6 +16,8 @@ SIZES = {
         "switch": (16, 0.35),
         "driver_up": (0.42, 0.6),
         "driver_down": (1, 0.15),
+        "segment_driver_up": (1, 0.15),
+        "segment_driver_down": (0.42, 0.6),
         "inverter_up": (0.84, 0.15),
         "inverter_down": (0.42, 0.15),
         "divider": (8, 4),
@@ -34,6 +36,8 @@ SIZES = {
         "switch": (4, 0.15),
         "driver_up": (2, 0.15),
         "driver_down": (0.42, 1),
+        "segment_driver_up": (1, 1),
+        "segment_driver_down": (1, 0.15),
         "inverter_up": (0.84, 0.15),
         "inverter_down": (0.42, 0.15),
         "divider": (16, 2),
@@ -373,8 +377,9 @@ def build(half):
 
     # driver rows
     vdd_y = segment_y + 1.0
-    up_width = max(sizes["driver_up"][0], sizes["inverter_up"][0])
-    down_width = max(sizes["driver_down"][0], sizes["inverter_down"][0])
+    kinds = ("driver", "segment_driver", "inverter")
+    up_width = max(sizes[kind + "_up"][0] for kind in kinds)
+    down_width = max(sizes[kind + "_down"][0] for kind in kinds)
     pfet_top = vdd_y + 0.6 + up_width
     middle_y = pfet_top + 1.3
     nfet_y = middle_y + 1.3
@@ -458,15 +463,16 @@ def build(half):
         tap_x[column] = cascode["x"][0]
         last = None
         for index in range(3):
+            kind = "segment_driver" if names[index] == "seg_sel" else "driver"
             if pmos_half:
                 driver_x = base + block_pitch * index
-                driver = block(driver_x, "driver", vss_y)
+                driver = block(driver_x, kind, vss_y)
                 from_buffer([driver], driver["pad_x"] - 1.14, "%s%d" % (names[index], column))
             else:
                 inverter_x = base + block_pitch * 2 * index
                 driver_x = inverter_x + block_pitch
                 inverter = block(inverter_x, "inverter", vss_y)
-                driver = block(driver_x, "driver", vss_y)
+                driver = block(driver_x, kind, vss_y)
                 chain(inverter, driver)
                 from_buffer([inverter], inverter["pad_x"] - 1.14, "%s%d" % (names[index], column))
             last = switch(driver_x + 1.885, switch_w, switch_l, drains[index])

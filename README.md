@@ -118,8 +118,8 @@ are interdigitated about their centre, and the switches and their drivers stand 
 
 | Cell | Size (um) | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|
-| dac_p_half | 243.2 x 248.9 | 0, 0 | match, 290 devices |
-| dac_n_half | 278.5 x 79.5 | 0, 0 | match, 336 devices |
+| dac_p_half | 243.2 x 249.1 | 0, 0 | match, 395 devices |
+| dac_n_half | 278.5 x 80.1 | 0, 0 | match, 445 devices |
 
 ![dac_p_half](doc/plots/dac_p_half_layout.png)
 ![dac_n_half](doc/plots/dac_n_half_layout.png)
@@ -130,15 +130,10 @@ converter and sample-and-hold as schematics. The kit's models give a narrow fing
 current than one wide device of the same W/L (doc/notes/dac-source-finger-width.md), so the bias's
 references, its replica and the halves' schematics are all fingers of the drawn width.
 
-signoff/skasegadc.toml still simulates the schematic halves. A `signoff sim` of adc_dc at
-slow_hot on the extracted halves (25 Dec 2026, before the I-V converter's fold equalizer) gave
-0 LSB of code error and 1 LSB of ripple move in 33 min 8 s on one thread. One `signoff run` of the
-configuration with the extracted halves, in the working tree while other runs shared the cores,
-timed adc_dc out at 40 minutes and met every DAC row but three: the I-V loop's phase margin
-fell to 52.1 deg at fast_hot (61.0 deg with the schematic halves), because the drawn halves put
-125 fF on sum against the 300 fF of the estimated wire loads; dac_step settled in 43.4 ns at
-typical and 49.6 ns at slow_hot against 45 ns; and dac_gain_error read 0.191 LSB at fast_cold.
-These stay open in signoff/pending.
+signoff/skasegadc.toml simulates the extracted halves in every bench of the converter, with the
+bias, I-V converter, sample-and-hold and comparator as schematics. The halves' schematics list
+every device finger by finger as drawn and carry the extracted wire loads, so a `--schematic` run
+stays close to the drawn one (doc/notes/dac-segment-handover.md).
 
 ## Verification
 

@@ -13,7 +13,7 @@ Both halves share one floorplan. From bottom to top:
 | Cascodes | one four-finger cascode at the foot of each source's column; the half-unit cascode under its steering pair |
 | Switches | each source's output, segment and dump switch, the five steering pairs and the spare dump switch |
 | Buses | sum, the dump rail and segment in metal 2; the dump rail shields sum from segment |
-| Drivers | each switch's driver straight above it, pull-up under pull-down, with the steering inverters beside them |
+| Drivers | each switch's driver straight above it, pull-up under pull-down, with the steering inverters beside them; the seg switch's driver has its strong and weak devices the other way round |
 | Buffers | one buf_1 a control input; the port labels sit at the top |
 
 The mirror line decaps, the half-unit source and, in the P half, the dump_low decap and the 75 um res_high_po_0p35 filter lie left of the array under the steering columns. An outer substrate ring carries vss, and an inner ring around the sources carries vdd (n-tap, P half) or vss (p-tap, N half). More taps run along every channel, beside each piece of a P source row, between the cascodes, beside each decap and over the driver nfets, so that no diffusion lies more than 15 um from a tap of its kind.

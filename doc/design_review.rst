@@ -6,8 +6,8 @@ shown with a concrete case. The table keeps the failing case, its severity, the 
 now carries, and the bench or test that shows the fix. Rows 1 to 12 come from the first review of
 the plan; rows 13 to 15 from a second reading of it. Rows 16 to 25 come from the review of the first
 cut, its runs at the range's crossings and the drawing of the DAC halves, rows 26 to 30 from the
-rework that followed, and row 31 from putting the extracted halves into the converter's rows.
-Where a row's fix is still open, signoff/pending carries it with its figure.
+rework that followed, and rows 31 and 32 from putting the extracted halves into the converter's
+rows. Where a row's fix is still open, signoff/pending carries it with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ Where a row's fix is still open, signoff/pending carries it with its figure.
      - high
      - The bias's references, replica and cascode-bias stacks and the halves' schematics are
        fingers of the drawn width; adc_dc at slow_hot on the extracted halves then gave 0 LSB.
-       The converter's configuration still simulates the schematic halves, for row 30.
+       Since row 30 the converter's configuration simulates the extracted halves.
      - doc/notes/dac-source-finger-width.md; adc_dc at slow_hot on the extracted halves
    * - 25
      - The layout's own review: Magic's latch-up rules found diffusion over 15 um from a tap in
@@ -244,8 +244,11 @@ Where a row's fix is still open, signoff/pending carries it with its figure.
        coarse sources of eight 2 um by 10 um fingers and the replica's N diodes match to about
        0.4 % a source.
      - medium
-     - Open: larger N sources, and P sources in stronger inversion, with both halves redrawn.
-     - dac_gain_spread_p and dac_gain_spread_n
+     - With every device of the halves, the reference and the replica listed finger by finger
+       as drawn (row 31), the extracted halves give 0.247 LSB (P) and 0.213 LSB (N) over the 20
+       samples and meet both rows; the P half keeps little margin. Larger N sources and P sources
+       in stronger inversion stay the way to more.
+     - dac_gain_spread_p and dac_gain_spread_n in the clean-clone CI run on commit 82b7ecb
    * - 30
      - With the extracted halves in every DAC bench, the I-V loop's phase margin fell to 52.1 deg
        at fast_hot (61.0 deg on the schematic halves), since the drawn halves put 125 fF on sum
@@ -268,3 +271,12 @@ Where a row's fix is still open, signoff/pending carries it with its figure.
        schematics and the bias's reference and replica list every device finger by finger as
        drawn.
      - dac_step at every corner on the extracted halves; doc/notes/dac-segment-handover.md
+   * - 32
+     - bias_startup read 10.07 us at slow_hot on the extracted halves and 10.39 us at typical
+       process, 1.98 V and 85 C: the start-up kick pulled vbpc to vss, and its replica then
+       recharged the P cascode gates with only 2 uA, so the N half reached its current 4.5 us
+       after the P half.
+     - medium
+     - The kick ties vbpc to vbp and vbnc to vbpc instead; bias_startup reads 5.0 us to 6.3 us.
+     - bias_startup at every corner and at the crossings (doc/crossings.md);
+       doc/notes/bias-cascode-kick-level.md

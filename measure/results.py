@@ -20,6 +20,30 @@ def rows_of(configuration):
     return rows
 
 
+def extracted_cells(configuration):
+    """The cells that a configuration simulates from their drawn layout, and those from their schematics."""
+    with open(configuration, "rb") as handle:
+        data = tomllib.load(handle)
+    library = data.get("library", {})
+    own = {cell["name"]: cell for cell in data.get("cell", [])}
+    drawn, schematic = [], []
+    for name in library.get("cells", []):
+        layout = own.get(name, {}).get("layout", library.get("layout", ""))
+        (drawn if layout else schematic).append(name)
+    return drawn, schematic
+
+
+def netlist_sentence(configuration):
+    drawn, schematic = extracted_cells(configuration)
+    if not drawn:
+        return "Every block is simulated from its schematic."
+    text = f"Extracted from the drawn layout: {', '.join(drawn)}."
+    if schematic:
+        text += (f" From the schematic: {', '.join(schematic)}. signoff's Netlist column reads"
+                 " 'schematic' for a run in which any block is a schematic.")
+    return text
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -77,7 +101,8 @@ def main(arguments):
     lines = ["<!-- written by measure/results.py from the values that signoff wrote in each run folder -->"]
     for configuration, folder in zip(arguments[1::2], arguments[2::2]):
         values = read_values(os.path.join(folder, "spec", "values.csv"))
-        lines += ["", f"Rows of {configuration}:", ""] + table(configuration, values)
+        lines += ["", f"Rows of {configuration}. {netlist_sentence(configuration)}", ""]
+        lines += table(configuration, values)
     with open(arguments[0], "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

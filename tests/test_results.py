@@ -1,7 +1,7 @@
 import pytest
 
 from measure.common import MeasureError
-from measure.results import limit_text, read_values, table
+from measure.results import extracted_cells, limit_text, netlist_sentence, read_values, table
 
 
 def write(tmp_path, text, name="values.csv"):
@@ -30,3 +30,14 @@ def test_a_missing_or_garbled_table_fails(tmp_path):
         read_values(write(tmp_path, "row,where,value\ngain,typical,3\n"))
     with pytest.raises(MeasureError):
         read_values(write(tmp_path, "row,where,value,unit,netlist\ngain,typical,n/a,dB,schematic\n"))
+
+
+def test_drawn_cells_come_from_the_layout_keys(tmp_path):
+    configuration = write(tmp_path, '[library]\ncells = ["amp", "dac", "bias"]\nschematic = "cells/{cell}.spice"\n'
+                                    '[[cell]]\nname = "dac"\nlayout = "build/{cell}.gds"\n', "c.toml")
+    assert extracted_cells(configuration) == (["dac"], ["amp", "bias"])
+    assert netlist_sentence(configuration).startswith("Extracted from the drawn layout: dac. From the schematic: amp, bias.")
+    every = write(tmp_path, '[library]\ncells = ["a", "b"]\nlayout = "build/{cell}.gds"\n', "d.toml")
+    assert extracted_cells(every) == (["a", "b"], [])
+    none = write(tmp_path, '[library]\ncells = ["a"]\n', "e.toml")
+    assert netlist_sentence(none) == "Every block is simulated from its schematic."

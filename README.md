@@ -28,33 +28,35 @@ reference, so the LSB does not move with resistor process or temperature.
 ## Results
 
 Every row of both configurations at every corner is in doc/results.md, written by
-measure/results.py from the values of the clean-clone `.ci/run` of 25 Dec 2026 (commit a781c81,
-`signoff run` of both configurations). The converter's figures there are from the schematic
-netlists (every block as transistors, junction areas and estimated wire loads, the logic in
-d_cosim); the drawn configuration's dac_psrr is from the extracted DAC halves. The main rows:
+measure/results.py from the values of the clean-clone `.ci/run` of 25 Dec 2026 on commit 82b7ecb
+(`signoff run` of both configurations). In both configurations the DAC halves are extracted from
+their drawn layout (capacitance only); the bias, I-V converter, sample-and-hold and comparator are
+schematics with junction areas and estimated wire loads, and the logic runs in d_cosim. The main
+rows, worst over the five corners:
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
-| adc_dc | at most 1 LSB | 0 LSB at four corners, 1 LSB at fast_cold | fast_cold | schematic |
-| adc_supply_ripple | at most 1 LSB | 0 or 1 LSB | typical, fast_cold | schematic |
-| power | at most 2.4 mW | 1.769 mW | typical | schematic |
-| dac_dnl | at most 0.6 LSB, 20 samples | 0.249 LSB | typical sample 17 | schematic |
-| dac_inl | at most 1 LSB | 0.366 LSB | fast_cold | schematic |
-| dac_settling | at most 45 ns | 39.0 ns | slow_hot | schematic |
-| iv, bias and auto-zero phase margins | at least 55 deg | 61.0, 68.4 and 78.1 deg | fast_hot, fast_cold, slow_cold | schematic |
-| bias_startup | at most 10 us | 9.80 us | slow_hot | schematic |
-| dac_psrr | at least 30 dB | 32.0 dB | slow_cold | schematic |
-| dac_psrr (drawn configuration) | at least 30 dB | 32.5 dB | slow_cold | extracted DAC halves |
-| dac_saturation_margin (project row) | at least 15 mV | 58.9 mV | slow_cold | schematic |
-| dac_gain_error (project row) | at most 0.127 LSB | 0.1268 LSB | fast_cold | schematic |
-| dac_gain_spread_p, _n (project rows) | at most 0.253 LSB, sigma of 20 samples | 0.305 and 0.309 LSB (missed, pending) | typical samples | schematic |
-| comparator_decision, _time (project rows) | no error; at most 12 ns | 0 errors; 0.96 ns | slow_cold | schematic |
-| comparator_noise | stretch, no limit | 128.5 uV rms, a .noise estimate with the summing node's noise | slow_hot | schematic |
+| adc_dc | at most 1 LSB | 0 LSB at four corners, 1 LSB at fast_cold | fast_cold | extracted DAC |
+| adc_supply_ripple | at most 1 LSB | 0 or 1 LSB | typical, fast_cold | extracted DAC |
+| adc_first_code (project row) | at most 1 LSB | 0 LSB | every corner | extracted DAC |
+| power | at most 2.4 mW | 1.770 mW | typical | extracted DAC |
+| dac_dnl | at most 0.6 LSB, 20 samples | 0.201 LSB | typical sample 12 | extracted DAC |
+| dac_inl | at most 1 LSB | 0.358 LSB | fast_cold | extracted DAC |
+| dac_settling | at most 45 ns | 34.2 ns | typical | extracted DAC |
+| iv, bias and auto-zero phase margins | at least 55 deg | 61.5, 68.8 and 78.1 deg | fast_hot, fast_cold, slow_cold | extracted DAC |
+| bias_startup | at most 10 us | 6.33 us | slow_cold | extracted DAC |
+| dac_psrr | at least 30 dB | 33.0 dB | slow_cold | extracted DAC |
+| dac_psrr (drawn configuration) | at least 30 dB | 33.0 dB | slow_cold | extracted DAC |
+| dac_saturation_margin (project row) | at least 15 mV | 58.6 mV | slow_cold | extracted DAC |
+| dac_gain_error (project row) | at most 0.127 LSB | 0.1267 LSB | fast_cold | extracted DAC |
+| dac_gain_spread_p, _n (project rows) | at most 0.253 LSB, sigma of 20 samples | 0.247 and 0.213 LSB | typical samples | extracted DAC |
+| comparator_decision, _time (project rows) | no error; at most 12 ns | 0 errors; 0.96 ns | slow_cold | extracted DAC |
+| comparator_noise | stretch, no limit | 128.9 uV rms, a .noise estimate with the summing node's noise | slow_hot | extracted DAC |
 | logic rows | no failure or violation, no negative slack | 0 failures, 0 violations, slack 0.179 ns slow and 0.182 ns fast | | RTL, routed sky130hd |
 
-Every row holds at the five corners except the two gain spread rows, which the halves' own
-sources set (doc/notes/bias-reference-copies.md). They are open in signoff/pending with the model
-rows, the converter's rows on the extracted halves and the converter's mismatch record.
+Every row of the specification holds at the five corners on the extracted DAC halves; the model's
+rows are not built yet and are open in signoff/pending with the converter's mismatch record and
+the CI time.
 
 ## Tools
 
@@ -167,23 +169,22 @@ first valid code after reset is judged in the project's row adc_first_code.
 Three faults are planted by `signoff run` in a copy of the project, and the CI run above caught all
 three: tests/faults/dac_word_is_trial.patch drives the DAC with the trial word instead of the trial
 minus one and must fail logic_bench; tests/faults/iv_feedback_capacitor_missing.patch removes the
-capacitor across the I-V converter's feedback resistor and must fail iv_amp_phase_margin (29.5 deg
-at typical in a hand run of iv_loop); tests/faults/layout_dropped_via.patch drops the second via
-under every cascode's source bar in the layout script and must fail LVS of the drawn halves. The
-circuit fault that moves a model figure waits for the model and is pending.
+capacitor across the I-V converter's feedback resistor and must fail iv_amp_phase_margin (27.2 deg
+at typical in a hand run of iv_loop on the extracted halves); tests/faults/layout_dropped_via.patch
+drops the second via under every cascode's source bar in the layout script and must fail LVS of
+the drawn halves. The circuit fault that moves a model figure waits for the model and is pending.
 
-**Run time.** The clean-clone `.ci/run` of 25 Dec 2026 on commit a781c81 (empty HOME, both
-configurations side by side, schematic halves in signoff/skasegadc.toml) took 28 min 38 s of wall
-time and 213 CPU-minutes on eight cores; a second one on the commit that wrote these results took
-31 min 12 s and 228 CPU-minutes. The five adc_dc runs, 20 to 30 minutes each on one thread in the
-two runs, set the floor; dac_linearity falls back to gmin stepping only at fast_cold, where it takes about
-13 CPU-minutes, and solves every point directly at the other corners and in the 20 samples. One
-adc_dc run at slow_hot on the extracted halves took 33 min 8 s on one thread, so the converter's
-rows on the extracted halves would not fit 30 minutes as they stand.
+**Run time.** The clean-clone `.ci/run` of 25 Dec 2026 on commit 82b7ecb (empty HOME, both
+configurations side by side, extracted DAC halves in both) took 53 min 49 s of wall time and 361
+CPU-minutes on eight cores, against the 30 minutes aimed at. The five adc_dc runs set the floor:
+48.5 to 52.5 minutes each on one thread, against 20 to 30 minutes with the schematic halves.
+dac_linearity falls back to gmin stepping only at fast_cold, at 7 words, and solves every other
+point directly. The time stays open in signoff/pending. That run ended SIGNOFF FAIL for one reason
+only: the two gain spread rows, still listed in signoff/pending, were met, and a pending row under
+which nothing fails must go. They left the list.
 
-**Not run or not met.** doc/crossings.md is written by `make crossings` (25 Dec 2026, schematic
-halves): every row held at its ten cases but bias_startup at typical process, 1.98 V and 85 C
-(10.39 us against 10 us), which stays in signoff/pending. doc/adc_mismatch.md is not written yet:
-its make target exists and was tried on single cases only. The model bench and its parameter fit
-are not built. These and every figure that misses are listed with their reasons in
-signoff/pending, which `make test` prints after the sign-off runs.
+**Not run or not met.** doc/crossings.md is written by `make crossings` (25 Dec 2026, extracted
+halves): every row held at its ten cases. doc/adc_mismatch.md is not written yet: on the extracted
+halves its 21 adc_dc runs need about 2.5 hours of eight cores, and they have not been run. The
+model bench and its parameter fit are not built. These and every figure that misses are listed
+with their reasons in signoff/pending, which `make test` prints after the sign-off runs.

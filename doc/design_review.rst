@@ -192,8 +192,12 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
        half-units are narrow devices whose current the kit's models do not scale from the coarse
        source's.
      - medium
-     - Open: half-units built from fingers of the coarse source's width.
-     - comparator_decision's level figures; adc_dc
+     - The half-units stay single narrow devices. On the extracted halves, with the rework of
+       rows 26 to 31, the step from word 127 to 128 (both half-units) is 0.92 to 1.01 LSB at
+       the corners and comparator_decision's levels 127 and 129 sit 0.03 to 0.11 LSB under their
+       places (-0.5 and +1.5 LSB from vref), so the half-units were not rebuilt.
+     - comparator_decision's level figures; dac_linearity's levels in the clean-clone CI run on
+       commit 05fa06d; adc_dc
    * - 24
      - The first drawn halves converted every code off its input on the extracted netlist (+16 at
        code 218 at slow_hot) while LVS passed: the sources are drawn as narrow fingers and the bias

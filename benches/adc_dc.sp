@@ -3,6 +3,10 @@ adc_dc: transistor converter with its logic in d_cosim, eight DC inputs and a su
 .include cells/adc_core.spice
 .include build/adc_dc/stimulus.inc
 
+* KLU factors the matrix in a quarter of Sparse's time on the extracted halves, with the same
+* steps and iterations.
+.option klu
+
 * reference, amplifier bias and input source impedance
 vreference vref_source 0 0.9
 rreference vref_source vref 100
@@ -70,7 +74,11 @@ abridge_probe [valid d7 d6 d5 d4 d3 d2 d1 d0 ] [valid_probe d7_probe d6_probe d5
 .control
 set wr_singlescale
 save valid_probe d7_probe d6_probe d5_probe d4_probe d3_probe d2_probe d1_probe d0_probe vdd vsupply#branch
-tran 1n $&stop_time
+* XSPICE lowers trtol from 7 to 1 for the logic and its bridges, and xtrtol restores the 7 that
+* every other bench runs at. The 10 ns step limit lifts the 1 ns that the print step sets, and
+* truncation error still sets the step wherever a node moves.
+set xtrtol=7
+tran 1n $&stop_time 0 10n
 * power over the quiet conversions
 let supply_power = -v(vdd) * vsupply#branch
 meas tran average_power avg supply_power from=$&quiet_start to=$&quiet_stop

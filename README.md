@@ -28,8 +28,8 @@ reference, so the LSB does not move with resistor process or temperature.
 ## Results
 
 Every row of both configurations at every corner is in doc/results.md, written by
-measure/results.py from the values of the clean-clone `.ci/run` of 25 Dec 2026 on commit 05fa06d
-(`signoff run` of both configurations; the run on 82b7ecb gave the same values). In both configurations the DAC halves are extracted from
+measure/results.py from the values of the clean-clone `.ci/run` of 25 Dec 2026 on commit 0c44f1d
+(`signoff run` of both configurations; the runs on 82b7ecb and 05fa06d gave the same values). In both configurations the DAC halves are extracted from
 their drawn layout (capacitance only); the bias, I-V converter, sample-and-hold and comparator are
 schematics with junction areas and estimated wire loads, and the logic runs in d_cosim. The main
 rows, worst over the five corners:
@@ -174,19 +174,19 @@ at typical in a hand run of iv_loop on the extracted halves); tests/faults/layou
 drops the second via under every cascode's source bar in the layout script and must fail LVS of
 the drawn halves. The circuit fault that moves a model figure waits for the model and is pending.
 
-**Run time.** Two clean-clone `.ci/run` runs of 25 Dec 2026 (empty HOME, both configurations side
-by side, extracted DAC halves in both) gave the same figures. The one on commit 82b7ecb took
-53 min 49 s of wall time and 361 CPU-minutes on eight cores; it ended SIGNOFF FAIL for one reason
-only, the two gain spread rows, still listed in signoff/pending, being met, and a pending row under
-which nothing fails must go. The one on commit 05fa06d, which took them off the list, exited 0 in
-56 min 15 s and 366 CPU-minutes, with a two-core diagnostic job on the machine for its last 33
-minutes. Against the 30 minutes aimed at, the five adc_dc runs set the floor: 48.5 to 54.8 minutes
-each on one thread, against 20 to 30 minutes with the schematic halves. dac_linearity falls back to
-gmin stepping only at fast_cold, at 7 words, and solves every other point directly. The time stays
-open in signoff/pending.
+**Run time.** Three clean-clone `.ci/run` runs of 25 Dec 2026 (empty HOME, both configurations
+side by side, extracted DAC halves in both) gave the same figures. The last, on commit 0c44f1d,
+exited 0 in 30 min 35 s of wall time and 220 CPU-minutes on eight cores, 35 s over the 30 minutes
+aimed at; its five adc_dc runs took 18.7 to 22.9 minutes each on one thread, with KLU, trtol 7 and
+a 10 ns step limit (doc/notes/adc-dc-simulation-time.md). Before that change the run on 05fa06d
+exited 0 in 56 min 15 s and 366 CPU-minutes, and the one on 82b7ecb took 53 min 49 s and ended
+SIGNOFF FAIL for one reason only: the two gain spread rows, still listed in signoff/pending, were
+met, and a pending row under which nothing fails must go. dac_linearity falls back to gmin
+stepping only at fast_cold, at 7 words, and solves every other point directly. The time stays open
+in signoff/pending.
 
 **Not run or not met.** doc/crossings.md is written by `make crossings` (25 Dec 2026, extracted
 halves): every row held at its ten cases. doc/adc_mismatch.md is not written yet: on the extracted
-halves its 21 adc_dc runs need about 2.5 hours of eight cores, and they have not been run. The
+halves its 21 adc_dc runs need about an hour of eight cores, and they have not been run. The
 model bench and its parameter fit are not built. These and every figure that misses are listed
 with their reasons in signoff/pending, which `make test` prints after the sign-off runs.

@@ -7,10 +7,14 @@ from measure.common import MeasureError, run_command
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
 
 
+def load(configuration):
+    with open(configuration, "rb") as handle:
+        return tomllib.load(handle)
+
+
 def rows_of(configuration):
     """Every [[spec]] row of a configuration and the files that it includes, by name."""
-    with open(configuration, "rb") as handle:
-        data = tomllib.load(handle)
+    data = load(configuration)
     rows = {}
     included = data.get("include")
     for path in [included] if isinstance(included, str) else included or []:
@@ -22,8 +26,7 @@ def rows_of(configuration):
 
 def extracted_cells(configuration):
     """The cells that a configuration simulates from their drawn layout, and those from their schematics."""
-    with open(configuration, "rb") as handle:
-        data = tomllib.load(handle)
+    data = load(configuration)
     library = data.get("library", {})
     own = {cell["name"]: cell for cell in data.get("cell", [])}
     drawn, schematic = [], []

@@ -43,7 +43,7 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
      - medium
      - Systematic terms add, random terms add as a root sum of squares, settling is budgeted to
        0.1 LSB at the strobe; 1.43 LSB in all.
-     - adc_dc margin at every corner; 20 mismatch samples of adc_dc (make target, not built yet)
+     - adc_dc margin at every corner; doc/adc_mismatch.md (make adc-mismatch)
    * - 5
      - The model was fitted to the same 256-level run that it was compared with, so its agreement
        was zero by construction.
@@ -83,8 +83,8 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
      - high
      - The preamplifier compares against the summing node during the trials, so the op-amp's offset
        and finite gain cancel.
-     - adc_dc; dac_linearity mismatch samples; 20 mismatch samples of adc_dc (make target, not
-       built yet)
+     - adc_dc; dac_linearity mismatch samples; doc/adc_mismatch.md (make
+       adc-mismatch)
    * - 11
      - A PMOS second stage with plain Miller compensation passes vdd to the output above its
        dominant pole, under 30 dB at 1 MHz at slow_hot.
@@ -119,7 +119,7 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
        give 0.67 LSB at 3 sigma, bringing the total to 1.61 LSB.
      - medium
      - Unit sources are sized for 1.2 % current mismatch, bringing the total to about 1.47 LSB.
-     - dac_linearity mismatch samples; 20 mismatch samples of adc_dc (make target, not built yet)
+     - dac_linearity mismatch samples; doc/adc_mismatch.md (make adc-mismatch)
    * - 16
      - dac_psrr at 1.62 V read 18.0 dB at fast process and 85 C, 24.3 dB at fast process and -20 C
        and 25.2 dB at typical process and 85 C. The cascode biases come from fixed-current diodes

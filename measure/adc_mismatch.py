@@ -1,6 +1,7 @@
 import datetime
 import os
 import re
+import shutil
 
 from measure.common import MeasureError, run_command
 from measure.records import read_figures, signoff_lines, simulate
@@ -13,7 +14,7 @@ CONVERSION = re.compile(r"^conversion (\d+): input code (\d+), supply (\S+), cod
 
 
 def codes_off(path):
-    """The conversions of a run log whose code differs from the input's, as 'code read as code'."""
+    """The conversions of a post log whose code differs from the input's, as 'code read as code'."""
     off = []
     with open(path, errors="replace") as handle:
         for line in handle:
@@ -23,16 +24,24 @@ def codes_off(path):
     return off
 
 
-def sample_row(name, log):
+def run_figures(folder):
+    """The figures of one adc_dc run: the bench's own (power) from run.log, the codes' from post.log."""
+    figures = {}
+    for log in ("run.log", "post.log"):
+        figures.update(read_figures(os.path.join(folder, log)))
+    return figures
+
+
+def sample_row(name, folder):
     try:
-        figures = read_figures(log)
+        figures = run_figures(folder)
     except MeasureError as error:
         return f"| {name} | did not run: {error} | | | | |", False
     missing = [figure for figure in FIGURES if figure not in figures]
     if missing:
         return f"| {name} | did not finish: no {', '.join(missing)} | | | | |", False
     holds = figures["code_error_max_lsb"] <= 1 and figures["code_move_max_lsb"] <= 1
-    off = ", ".join(codes_off(log)) or "none"
+    off = ", ".join(codes_off(os.path.join(folder, "post.log"))) or "none"
     return (f"| {name} | {figures['code_error_max_lsb']:g} | {figures['code_move_max_lsb']:g} | "
             f"{figures['first_code_error_lsb']:g} | {figures['power_mw']:.3f} | {off} |"), holds
 
@@ -42,13 +51,21 @@ def main(arguments):
         raise MeasureError("usage: python3 -m measure.adc_mismatch RECORD")
     started = datetime.datetime.now(datetime.timezone.utc)
     jobs = os.environ.get("JOBS", str(os.cpu_count() or 1))
+    folder = os.path.join(OUTPUT, "runs")
     log = os.path.join(OUTPUT, "signoff_sim.log")
+    # signoff refuses an --out folder that holds files of others, such as this log or an earlier run's
+    shutil.rmtree(OUTPUT, ignore_errors=True)
     code = simulate([CONFIGURATION, "adc_dc", "--corner", "typical", "--samples", str(SAMPLES),
-                     "-j", jobs, "--out", OUTPUT], log)
-    runs = os.path.join(OUTPUT, "spec", "adc_dc")
+                     "-j", jobs, "--out", folder], log)
+    write_record(arguments[0], started, code, folder, log)
+
+
+def write_record(path, started, code, folder, log):
+    """Writes the record from signoff sim's run folders and log, and fails when a run did not finish."""
+    runs = os.path.join(folder, "spec", "adc_dc")
     rows, failed, missed = [], [], []
-    for name, folder in [("nominal", "typical")] + [(f"{k}", f"typical_sample_{k}") for k in range(1, SAMPLES + 1)]:
-        row, holds = sample_row(name, os.path.join(runs, folder, "run.log"))
+    for name, run in [("nominal", "typical")] + [(f"{k}", f"typical_sample_{k}") for k in range(1, SAMPLES + 1)]:
+        row, holds = sample_row(name, os.path.join(runs, run))
         rows.append(row)
         if "did not" in row:
             failed.append(name)
@@ -62,7 +79,8 @@ def main(arguments):
         "netlists that signoff/skasegadc.toml names. Each row is one run: the worst code error of the "
         "eight quiet conversions, the worst move of the four ripple inputs against their quiet codes, "
         "the first valid code's error, the supply power, and every conversion that read another code. "
-        f"Started {started:%Y-%m-%d %H:%M} UTC; signoff sim exited with {code}.",
+        "The last line of signoff sim's summary below names the blocks that ran as schematics; the others "
+        f"ran from their extracted layout. Started {started:%Y-%m-%d %H:%M} UTC; signoff sim exited with {code}.",
         "",
         "| Sample | Code error (LSB) | Move (LSB) | First code (LSB) | Power (mW) | Conversions off |",
         "|---|---|---|---|---|---|",
@@ -77,7 +95,7 @@ def main(arguments):
         *signoff_lines(log),
         "```",
     ]
-    with open(arguments[0], "w") as handle:
+    with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"adc_mismatch: {len(rows)} runs, {len(missed)} over 1 LSB, {len(failed)} did not finish")
     if failed:

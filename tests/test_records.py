@@ -47,24 +47,37 @@ def test_codes_off_name_each_wrong_conversion(tmp_path):
     assert codes_off(write(tmp_path, RUN_LOG)) == ["218 read 219 (quiet)", "2 read 1 (fall:az)"]
 
 
+def write_run(tmp_path, bench, post):
+    """A run folder as signoff sim leaves it: the deck's figures in run.log, the post script's in post.log."""
+    (tmp_path / "run.log").write_text(bench)
+    (tmp_path / "post.log").write_text(post)
+    return str(tmp_path)
+
+
+POST_LOG = "\n".join(line for line in RUN_LOG.splitlines() if not line.startswith(("Circuit", "power"))) + "\n"
+
+
 def test_a_sample_over_one_lsb_of_move_does_not_hold(tmp_path):
-    row, holds = sample_row("3", write(tmp_path, RUN_LOG))
+    row, holds = sample_row("3", write_run(tmp_path, "power_mw = 1.283\n", POST_LOG))
     assert not holds
-    assert row.startswith("| 3 | 1 | 2 | 0 | 1.283 |")
+    assert row == "| 3 | 1 | 2 | 0 | 1.283 | 218 read 219 (quiet), 2 read 1 (fall:az) |"
 
 
 @pytest.mark.parametrize("error, move", [(2, 0), (0, 2)])
 def test_either_figure_over_one_lsb_fails_the_sample(tmp_path, error, move):
-    text = f"power_mw = 1\ncode_error_max_lsb = {error}\ncode_move_max_lsb = {move}\nfirst_code_error_lsb = 0\n"
-    assert not sample_row("1", write(tmp_path, text))[1]
-    text = "power_mw = 1\ncode_error_max_lsb = 1\ncode_move_max_lsb = 1\nfirst_code_error_lsb = 0\n"
-    assert sample_row("1", write(tmp_path, text))[1]
+    post = f"code_error_max_lsb = {error}\ncode_move_max_lsb = {move}\nfirst_code_error_lsb = 0\n"
+    assert not sample_row("1", write_run(tmp_path, "power_mw = 1\n", post))[1]
+    post = "code_error_max_lsb = 1\ncode_move_max_lsb = 1\nfirst_code_error_lsb = 0\n"
+    assert sample_row("1", write_run(tmp_path, "power_mw = 1\n", post))[1]
 
 
 def test_a_sample_that_stopped_early_is_reported(tmp_path):
-    row, holds = sample_row("4", write(tmp_path, "power_mw = 1.2\n"))
+    row, holds = sample_row("4", write_run(tmp_path, "power_mw = 1.2\n", "code_error_max_lsb = 0\n"))
     assert "did not finish" in row and not holds
-    row, holds = sample_row("5", str(tmp_path / "absent.log"))
+    (tmp_path / "post.log").unlink()
+    row, holds = sample_row("5", str(tmp_path))
+    assert "did not run" in row and not holds
+    row, holds = sample_row("6", str(tmp_path / "absent"))
     assert "did not run" in row and not holds
 
 

@@ -51,12 +51,13 @@ rows, worst over the five corners:
 | dac_gain_error (project row) | at most 0.127 LSB | 0.1267 LSB | fast_cold | extracted DAC |
 | dac_gain_spread_p, _n (project rows) | at most 0.253 LSB, sigma of 20 samples | 0.247 and 0.213 LSB | typical samples | extracted DAC |
 | comparator_decision, _time (project rows) | no error; at most 12 ns | 0 errors; 0.96 ns | slow_cold | extracted DAC |
+| adc_dc over mismatch (`make adc-mismatch`, outside CI) | at most 1 LSB of code error and move | 1 LSB in 10 of 20 samples, 0 in the nominal run | typical samples | extracted DAC |
 | comparator_noise | stretch, no limit | 128.9 uV rms, a .noise estimate with the summing node's noise | slow_hot | extracted DAC |
 | logic rows | no failure or violation, no negative slack | 0 failures, 0 violations, slack 0.179 ns slow and 0.182 ns fast | | RTL, routed sky130hd |
 
-Every row of the specification holds at the five corners on the extracted DAC halves; the model's
-rows are not built yet and are open in signoff/pending with the converter's mismatch record and
-the CI time.
+Every row of the specification holds at the five corners on the extracted DAC halves, and the
+converter holds 1 LSB over the 20 mismatch samples of doc/adc_mismatch.md; the model's rows are not
+built yet and are open in signoff/pending.
 
 ## Tools
 
@@ -186,7 +187,9 @@ stepping only at fast_cold, at 7 words, and solves every other point directly. T
 in signoff/pending.
 
 **Not run or not met.** doc/crossings.md is written by `make crossings` (25 Dec 2026, extracted
-halves): every row held at its ten cases. doc/adc_mismatch.md is not written yet: on the extracted
-halves its 21 adc_dc runs need about an hour of eight cores, and they have not been run. The
-model bench and its parameter fit are not built. These and every figure that misses are listed
+halves): every row held at its ten cases. doc/adc_mismatch.md is written by `make adc-mismatch`
+(25 Dec 2026, extracted halves, 66 minutes on seven cores): every one of the 21 runs held 1 LSB of
+code error and of move. The margin is thin: 10 of the 20 samples read at least one quiet code one
+off, and 21 of those 22 quiet misses read high (253 in 8 samples, 218 in 6, 37 in 4, 2 in 3; code 2
+read low once). The model bench and its parameter fit are not built. These and every figure that misses are listed
 with their reasons in signoff/pending, which `make test` prints after the sign-off runs.

@@ -1,4 +1,7 @@
 bias start-up from a 1 us supply ramp, with the DAC halves on the I-V converter
+
+.option klu
+
 * The reference, the 10 uA bias, the input and az ramp with the supply, from zero.
 vsupply vdd 0 pwl 0 0 1u {vdd}
 vreference reference_source 0 pwl 0 0 1u 0.9

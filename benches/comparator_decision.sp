@@ -5,6 +5,8 @@ comparator_decision: sample, auto-zero and two decisions 1 LSB either side of a 
 
 .include cells/adc_core.spice
 
+.option klu
+
 * reference, amplifier bias and input source impedance
 vsupply vdd 0 {vdd}
 vreference reference 0 0.9

@@ -1,6 +1,7 @@
 comparator_noise: preamplifier input-referred noise at its trip point in a trial, with the summing node's own noise, an estimate from .noise
-* KLU breaks .noise, so this deck keeps the sparse solver.
-.options sparse
+* KLU breaks .noise, so the noise analyses switch to the sparse solver and the
+* operating points of the bisection keep KLU, which solves them in less time.
+.options klu
 
 * supplies, reference and amplifier bias
 vsupply vdd 0 {vdd}
@@ -100,12 +101,14 @@ foreach word 0 255 127
   end
 
   alter vtrip dc=$trip
+  option sparse
   * the last word lists every device's share
   if $word = 127
     noise v(xcompare.second_b,xcompare.second_a) vtrip dec 20 100k 1g 1
   else
     noise v(xcompare.second_b,xcompare.second_a) vtrip dec 20 100k 1g
   end
+  option klu
   setplot noise2
   let noise_word = onoise_total / $gain * 1e6
   echo "word $word: trip point $trip V, gain $gain"

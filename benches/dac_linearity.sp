@@ -238,11 +238,6 @@ reset
 * mismatch samples), so gmin and source stepping stay on as the fallback; the
 * transient fallback stays off.
 optran 1 1 1 0 10u 0
-
-* KLU solves the sweeps in two thirds of Sparse's time with the same levels,
-* but stayed over six minutes in the transient start point above, which Sparse
-* solves in ten seconds, so it takes over only here.
-option klu
 save v(out) v(vdd) v(xn.half_node) v(xn.half_tap) v(xn.leg1) v(xn.leg2)
 save v(xn.leg4) v(xn.leg8) v(xn.segment) v(xn.spare) v(xn.xsource0.node) v(xn.xsource0.tap)
 save v(xn.xsource1.node) v(xn.xsource1.tap) v(xn.xsource2.node) v(xn.xsource2.tap) v(xn.xsource3.node) v(xn.xsource3.tap)

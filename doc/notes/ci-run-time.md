@@ -1,0 +1,38 @@
+# CI run time: solvers of the shorter benches
+
+A clean-clone `.ci/run` on commit c143e19 (empty HOME, eight cores) exited 0 in 31 min 18 s of wall time and 230 CPU-minutes, over the 30 minutes aimed at. The same benches had taken 27 min 2 s and 198 CPU-minutes on commit 2dc5215 on another machine of this kind, so the run is bound by its CPU-minutes and by the machine's speed. All eight cores were busy from the first minute to the 28th.
+
+| Bench | Runs | CPU-minutes on c143e19 |
+|---|---|---|
+| adc_dc | 5 | 112.8 |
+| dac_linearity | 25 | 54.7 |
+| comparator_noise | 5 | 15.6 |
+| comparator_decision | 5 | 14.5 |
+| bias_startup | 5 | 10.2 |
+| dac_step | 5 | 5.9 |
+| logic_flow | 1 | 3.4 |
+| the rest | 27 | 10.6 |
+
+The minutes are each run folder's first to last file time, one thread a run.
+
+## What was tried
+
+Each bench was run alone at typical with `signoff sim`, with Sparse and with KLU, and compared figure by figure.
+
+| Bench | Sparse (s) | KLU (s) | Figures |
+|---|---|---|---|
+| dac_linearity, typical | 106 | 69 | the same to the last digit printed |
+| dac_linearity, fast_cold (7 words stepped in both) | 204 | 155 | the same |
+| comparator_decision, typical (run beside five others on a loaded machine) | 577 | 397 | the same |
+| bias_startup, typical (run beside five others on a loaded machine) | 410 | 291 | the same to 0.1 ns |
+| comparator_noise, typical | 183 | 148 | the same |
+
+dac_linearity with KLU for the whole deck stayed over six minutes in its transient start point, which Sparse solves in about ten seconds. With KLU for the 256-word sweeps alone, as in the table, a clean-clone `.ci/run` on commit 9a24d25 took 24 min 49 s and 184 CPU-minutes, but dac_linearity lost Newton's iteration at slow_cold: 17 words fell back to gmin stepping, and the 18th failed gmin and source stepping, so the run gave no figures and dac_inl, dac_saturation_margin and dac_gain_error failed there. Mismatch sample 19 also stepped at 47 words and sample 7 at 8, where Sparse had solved every word of both directly. Both solvers take the same Newton steps in exact arithmetic but round differently, and near a fine select's flip, where a word that continues from the last one is marginal, that is likely enough to decide whether it converges. dac_linearity keeps Sparse. comparator_noise cannot run .noise with KLU, so its noise analyses switch back to Sparse and only the bisection's operating points use KLU. With `noopiter` as well, comparator_noise took 127 s with the same figures; it is not used, since it changes the path to each operating point of a deck with latches and was run at one corner only.
+
+Two sweeps in place of comparator_noise's bisection (a coarse sweep of the top plate and a fine one across its bracket, on the bisection's own grid) fell back to gmin stepping 30 times before the first of its three words was done, against 27 times in the bisection's whole run, as the deck's comment had said. They were dropped.
+
+The same run gave every other figure of the earlier CI runs exactly, except bias_startup at fast_hot, 5.287 us against 5.277 us.
+
+## Fix in use
+
+comparator_decision, bias_startup and the operating points of comparator_noise use KLU. At the CPU-minutes above this saves about 10 of 230.

@@ -173,9 +173,9 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
        last, the configurations in series.
      - medium
      - The lock lists the longest rows first, and make test starts both configurations side by
-       side; dac_linearity steps gmin only at fast_cold. Two clean-clone runs of 25 Dec 2026 took
-       28 min 38 s and 31 min 12 s with the schematic halves. Open: the extracted halves' adc_dc alone takes 33
-       minutes.
+       side; dac_linearity steps gmin only at fast_cold; adc_dc, comparator_decision, bias_startup
+       and comparator_noise's operating points use KLU. With the extracted halves a clean-clone run
+       on commit 78838d8 took 26 min 41 s and 195 CPU-minutes (doc/notes/ci-run-time.md).
      - the timed clean-clone .ci/run in the README
    * - 22
      - autozero_loop and comparator_decision stood an ideal current source, 100 MOhm and 1 pF in

@@ -28,9 +28,11 @@ reference, so the LSB does not move with resistor process or temperature.
 ## Results
 
 Every row of both configurations at every corner is in doc/results.md, written by
-measure/results.py from the values of the clean-clone `.ci/run` of 25 Dec 2026 on commit 0c44f1d
-(`signoff run` of both configurations; the runs on 82b7ecb and 05fa06d gave the same values). In both configurations the DAC halves are extracted from
-their drawn layout (capacitance only); the bias, I-V converter, sample-and-hold and comparator are
+measure/results.py from the values of the clean-clone `.ci/run` of 26 Dec 2026 on commit 78838d8
+(`signoff run` of both configurations). The runs on 0c44f1d and 9a24d25 gave the same values but
+for bias_startup at fast_hot (5.277 us before the bench's solver changed to KLU, 5.287 us since) and
+the rows that 9a24d25 lost at slow_cold (doc/notes/ci-run-time.md). In both configurations the DAC
+halves are extracted from their drawn layout (capacitance only); the bias, I-V converter, sample-and-hold and comparator are
 schematics with junction areas and estimated wire loads, and the logic runs in d_cosim. The main
 rows, worst over the five corners:
 
@@ -175,16 +177,15 @@ at typical in a hand run of iv_loop on the extracted halves); tests/faults/layou
 drops the second via under every cascode's source bar in the layout script and must fail LVS of
 the drawn halves. The circuit fault that moves a model figure waits for the model and is pending.
 
-**Run time.** Three clean-clone `.ci/run` runs of 25 Dec 2026 (empty HOME, both configurations
-side by side, extracted DAC halves in both) gave the same figures. The last, on commit 0c44f1d,
-exited 0 in 30 min 35 s of wall time and 220 CPU-minutes on eight cores, 35 s over the 30 minutes
-aimed at; its five adc_dc runs took 18.7 to 22.9 minutes each on one thread, with KLU, trtol 7 and
-a 10 ns step limit (doc/notes/adc-dc-simulation-time.md). Before that change the run on 05fa06d
-exited 0 in 56 min 15 s and 366 CPU-minutes, and the one on 82b7ecb took 53 min 49 s and ended
-SIGNOFF FAIL for one reason only: the two gain spread rows, still listed in signoff/pending, were
-met, and a pending row under which nothing fails must go. dac_linearity falls back to gmin
-stepping only at fast_cold, at 7 words, and solves every other point directly. The time stays open
-in signoff/pending.
+**Run time.** The clean-clone `.ci/run` of 26 Dec 2026 on commit 78838d8 (empty HOME, both
+configurations side by side, extracted DAC halves in both, every fault) exited 0 in 26 min 41 s of
+wall time and 195 CPU-minutes on eight cores. Its five adc_dc runs took 17.6 to 21.6 minutes each on
+one thread, with KLU, trtol 7 and a 10 ns step limit (doc/notes/adc-dc-simulation-time.md), and
+comparator_decision, bias_startup and comparator_noise's operating points also use KLU
+(doc/notes/ci-run-time.md). The same run on c143e19, before those three benches changed solver,
+took 31 min 18 s and 230 CPU-minutes, and the run is bound by its CPU-minutes, so its wall time
+follows the machine's speed. dac_linearity falls back to gmin stepping only at fast_cold, at 7 words,
+and solves every other point directly.
 
 **Not run or not met.** doc/crossings.md is written by `make crossings` (25 Dec 2026, extracted
 halves): every row held at its ten cases. doc/adc_mismatch.md is written by `make adc-mismatch`

@@ -21,7 +21,7 @@ Rows of signoff/skasegadc.toml. Extracted from the drawn layout: dac_p_half, dac
 | iv_amp_phase_margin | at least 55 | 69.96 | 70.44 | 71.46 | 68.52 | 61.53 |  | deg | schematic |
 | bias_amp_phase_margin | at least 55 | 69.54 | 70.61 | 69.06 | 68.75 | 74.83 |  | deg | schematic |
 | autozero_phase_margin | at least 55 | 81.42 | 78.95 | 78.11 | 79.67 | 79.89 |  | deg | schematic |
-| bias_startup | at most 10 | 5.511 | 5.503 | 6.331 | 5.01 | 5.277 |  | us | schematic |
+| bias_startup | at most 10 | 5.511 | 5.503 | 6.331 | 5.01 | 5.287 |  | us | schematic |
 | dac_psrr | at least 30 | 37.36 | 34.97 | 33.03 | 39.21 | 35.88 |  | dB | schematic |
 | comparator_noise | printed (stretch) | 102.6 | 128.9 | 113.1 | 92.48 | 108.3 |  | uV | schematic |
 | dac_saturation_margin | at least 15 | 69.61 | 65.58 | 58.61 | 71.71 | 82.93 |  | mV | schematic |

@@ -16,7 +16,7 @@ rinput input_source vin 1k
 * 32 MHz clock with rising edges at (n + 0.5) periods
 vclock clock_analog 0 pulse(0 {vdd} 15.525n 0.2n 0.2n 15.425n 31.25n)
 
-xcore vdd 0 vin vref ibias track_analog az_analog strobe_analog dout p_out_sel7_analog
+xcore vdd 0 vdd 0 vin vref ibias track_analog az_analog strobe_analog dout p_out_sel7_analog
 + p_out_sel6_analog p_out_sel5_analog p_out_sel4_analog p_out_sel3_analog p_out_sel2_analog
 + p_out_sel1_analog p_out_sel0_analog p_seg_sel7_analog p_seg_sel6_analog p_seg_sel5_analog
 + p_seg_sel4_analog p_seg_sel3_analog p_seg_sel2_analog p_seg_sel1_analog p_seg_sel0_analog

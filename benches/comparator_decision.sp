@@ -34,7 +34,7 @@ vstrobe strobe_source 0 pwl(0 0 {start+10.5*cycle} 0 {start+10.5*cycle+0.2n} {vd
 + {start+13.5*cycle+0.2n} {vdd} {start+14.5*cycle} {vdd} {start+14.5*cycle+0.2n} 0)
 rstrobe strobe_source strobe 100
 
-xcore vdd 0 vin vref ibias track az strobe dout p_out_sel7 p_out_sel6 p_out_sel5 p_out_sel4
+xcore vdd 0 vdd 0 vin vref ibias track az strobe dout p_out_sel7 p_out_sel6 p_out_sel5 p_out_sel4
 + p_out_sel3 p_out_sel2 p_out_sel1 p_out_sel0 p_seg_sel7 p_seg_sel6 p_seg_sel5 p_seg_sel4 p_seg_sel3
 + p_seg_sel2 p_seg_sel1 p_seg_sel0 p_dump_sel7 p_dump_sel6 p_dump_sel5 p_dump_sel4 p_dump_sel3
 + p_dump_sel2 p_dump_sel1 p_dump_sel0 p_fine3 p_fine2 p_fine1 p_fine0 p_half_on n_out_sel7

@@ -6,8 +6,9 @@ rreference reference vref 100
 ibias vdd ibias 10u
 
 * word and select patterns
-vcode code 0 pwl(0 {low} 10n {low} 10.05n {high} 110n {high} 110.05n {low})
-.param low=0 high=255
+* The control block sets each step's words; the dc value is the first word, from
+* which the transient's operating point starts.
+vcode code 0 dc 0 pwl(0 0 10n 0 10.05n 255)
 .include $ROOT/build/dac/select_sweep.inc
 
 * dac and bias
@@ -26,26 +27,104 @@ vinput input 0 0.9
 rinput input vin 1k
 rtop top vref 1k
 
-* The word steps at 10 ns and back at 110 ns. Each final value is taken 93.75 ns
-* after its step, at the next trial.
 .control
 save v(out) v(sum) v(vref)
-tran 0.1n 210n
-meas tran out_high find v(out) at=103.75n
-meas tran out_low find v(out) at=203.75n
-let error_up = abs(v(out)-out_high)
-let error_down = abs(v(out)-out_low)
-meas tran last_up when error_up=1.5625m cross=last from=10n to=103.75n
-meas tran last_down when error_down=1.5625m cross=last from=110n to=203.75n
-let settle_up_ns = (last_up-10.025n)*1e9
-let settle_down_ns = (last_down-110.025n)*1e9
-let settle_ns = max(settle_up_ns, settle_down_ns)
+* Figures pass between analyses as variables, since each analysis makes its own plot.
+set lsb = 3.125e-3
+set threshold = 1.5625e-3
+set excursion = 0
+
+* dc levels of both words
+alter vcode dc=255
+op
+let level = v(out)
+set level_high = $&level
+alter vcode dc=0
+op
+let level = v(out)
+set level_low = $&level
+destroy all
+
+* Each lone step starts from the first word's operating point, steps at 10 ns and
+* is judged against the second word's DC level: the strobe 78.125 ns after the
+* step, and the next trial's step 93.75 ns after it.
+foreach first 0 255
+  let second = 255 - $first
+  alter vcode dc=$first
+  alter @vcode[pwl] = [ 0 $first 10n $first 10.05n $&second ]
+  if $first = 0
+    set final = $level_high
+  else
+    set final = $level_low
+  end
+  tran 0.1n 104n
+  let error = abs(v(out)-$final)
+  meas tran strobe_error find error at=88.125n
+  meas tran trial_error find error at=103.75n
+  meas tran last_outside when error=$threshold cross=last from=10n to=103.75n
+  if trial_error < $threshold
+    let settle = (last_outside-10.025n)*1e9
+  else
+    let settle = 93.75
+  end
+  let residue = trial_error/$lsb
+  let strobe_residue = strobe_error/$lsb
+  let sum_offset = abs(v(sum)-v(vref))
+  meas tran sum_peak max sum_offset from=10n to=103.75n
+  if sum_peak > $excursion
+    set excursion = $&sum_peak
+  end
+  set settle_$first = $&settle
+  set residue_$first = $&residue
+  set strobe_residue_$first = $&strobe_residue
+  destroy all
+end
+
+* back to back, up at 10 ns and down 100 ns later, each against its DC level
+alter vcode dc=0
+alter @vcode[pwl] = [ 0 0 10n 0 10.05n 255 110n 255 110.05n 0 ]
+tran 0.1n 204n
+let error_up = abs(v(out)-$level_high)
+let error_down = abs(v(out)-$level_low)
+meas tran sequence_trial_up find error_up at=103.75n
+meas tran sequence_trial_down find error_down at=203.75n
+meas tran sequence_last_up when error_up=$threshold cross=last from=10n to=103.75n
+meas tran sequence_last_down when error_down=$threshold cross=last from=110n to=203.75n
+if sequence_trial_up < $threshold
+  let sequence_up = (sequence_last_up-10.025n)*1e9
+else
+  let sequence_up = 93.75
+end
+if sequence_trial_down < $threshold
+  let sequence_down = (sequence_last_down-110.025n)*1e9
+else
+  let sequence_down = 93.75
+end
+let sequence_settle_ns = max(sequence_up, sequence_down)
+let sequence_residue_lsb = max(sequence_trial_up, sequence_trial_down)/$lsb
 let sum_offset = abs(v(sum)-v(vref))
-meas tran sum_excursion max sum_offset from=10n to=210n
-let sum_excursion_mv = sum_excursion*1e3
+meas tran sequence_sum_peak max sum_offset from=10n to=204n
+if sequence_sum_peak > $excursion
+  set excursion = $&sequence_sum_peak
+end
+
+let settle_up_ns = $settle_0
+let settle_down_ns = $settle_255
+let settle_ns = max(settle_up_ns, settle_down_ns)
+let residue_up_lsb = $residue_0
+let residue_down_lsb = $residue_255
+let residue_lsb = max(residue_up_lsb, residue_down_lsb)
+let strobe_residue_lsb = max($strobe_residue_0, $strobe_residue_255)
+let sum_excursion_mv = $excursion*1e3
 echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
 echo "settle_ns = $&settle_ns"
+echo "residue_up_lsb = $&residue_up_lsb"
+echo "residue_down_lsb = $&residue_down_lsb"
+echo "residue_lsb = $&residue_lsb"
+echo "strobe_residue_lsb = $&strobe_residue_lsb"
+echo "sequence_settle_ns = $&sequence_settle_ns"
+echo "sequence_residue_lsb = $&sequence_residue_lsb"
 echo "sum_excursion_mv = $&sum_excursion_mv"
 .endc
 .end

@@ -40,8 +40,8 @@ xload_copy_4 vbp load vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=4 ad=14.5 as=14.5 p
 xstart_load kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart_sense kick feedback vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstart_kick vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstart_kick_cascode vbpc kick vbp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstart_share vbnc kick vbpc vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_kick_cascode vbpc_inner kick vbp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_share vbnc_inner kick vbpc_inner vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * p mirror reference
 * Eight copies of a coarse source, each eight fingers of the drawn width at the
@@ -56,10 +56,10 @@ xreference_source1_5 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source1_6 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source1_7 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source1_8 reference_top1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode1_1 feedback vbpc reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode1_2 feedback vbpc reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode1_3 feedback vbpc reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode1_4 feedback vbpc reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode1_1 feedback vbpc_inner reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode1_2 feedback vbpc_inner reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode1_3 feedback vbpc_inner reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode1_4 feedback vbpc_inner reference_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source2_1 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source2_2 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source2_3 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -68,10 +68,10 @@ xreference_source2_5 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source2_6 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source2_7 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source2_8 reference_top2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode2_1 feedback vbpc reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode2_2 feedback vbpc reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode2_3 feedback vbpc reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode2_4 feedback vbpc reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode2_1 feedback vbpc_inner reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode2_2 feedback vbpc_inner reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode2_3 feedback vbpc_inner reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode2_4 feedback vbpc_inner reference_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source3_1 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source3_2 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source3_3 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -80,10 +80,10 @@ xreference_source3_5 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source3_6 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source3_7 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source3_8 reference_top3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode3_1 feedback vbpc reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode3_2 feedback vbpc reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode3_3 feedback vbpc reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode3_4 feedback vbpc reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode3_1 feedback vbpc_inner reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode3_2 feedback vbpc_inner reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode3_3 feedback vbpc_inner reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode3_4 feedback vbpc_inner reference_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source4_1 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source4_2 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source4_3 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -92,10 +92,10 @@ xreference_source4_5 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source4_6 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source4_7 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source4_8 reference_top4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode4_1 feedback vbpc reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode4_2 feedback vbpc reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode4_3 feedback vbpc reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode4_4 feedback vbpc reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode4_1 feedback vbpc_inner reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode4_2 feedback vbpc_inner reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode4_3 feedback vbpc_inner reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode4_4 feedback vbpc_inner reference_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source5_1 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source5_2 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source5_3 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -104,10 +104,10 @@ xreference_source5_5 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source5_6 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source5_7 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source5_8 reference_top5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode5_1 feedback vbpc reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode5_2 feedback vbpc reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode5_3 feedback vbpc reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode5_4 feedback vbpc reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode5_1 feedback vbpc_inner reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode5_2 feedback vbpc_inner reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode5_3 feedback vbpc_inner reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode5_4 feedback vbpc_inner reference_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source6_1 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source6_2 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source6_3 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -116,10 +116,10 @@ xreference_source6_5 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source6_6 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source6_7 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source6_8 reference_top6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode6_1 feedback vbpc reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode6_2 feedback vbpc reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode6_3 feedback vbpc reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode6_4 feedback vbpc reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode6_1 feedback vbpc_inner reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode6_2 feedback vbpc_inner reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode6_3 feedback vbpc_inner reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode6_4 feedback vbpc_inner reference_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source7_1 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source7_2 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source7_3 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -128,10 +128,10 @@ xreference_source7_5 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source7_6 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source7_7 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source7_8 reference_top7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode7_1 feedback vbpc reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode7_2 feedback vbpc reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode7_3 feedback vbpc reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode7_4 feedback vbpc reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode7_1 feedback vbpc_inner reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode7_2 feedback vbpc_inner reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode7_3 feedback vbpc_inner reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode7_4 feedback vbpc_inner reference_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreference_source8_1 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source8_2 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source8_3 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -140,10 +140,10 @@ xreference_source8_5 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4
 xreference_source8_6 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source8_7 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreference_source8_8 reference_top8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreference_cascode8_1 feedback vbpc reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode8_2 feedback vbpc reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode8_3 feedback vbpc reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreference_cascode8_4 feedback vbpc reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode8_1 feedback vbpc_inner reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode8_2 feedback vbpc_inner reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode8_3 feedback vbpc_inner reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreference_cascode8_4 feedback vbpc_inner reference_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 
 * bias resistor, 7.03 kOhm: two strings of 18 res_high_po units of 5.73 um
 * by 12.5 um, 2.25 times the feedback resistor's two strings of eight
@@ -204,10 +204,10 @@ xreplica_source1_5 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source1_6 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source1_7 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source1_8 replica_top1 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode1_1 vbn vbpc replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode1_2 vbn vbpc replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode1_3 vbn vbpc replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode1_4 vbn vbpc replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode1_1 vbn vbpc_inner replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode1_2 vbn vbpc_inner replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode1_3 vbn vbpc_inner replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode1_4 vbn vbpc_inner replica_top1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source2_1 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source2_2 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source2_3 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -216,10 +216,10 @@ xreplica_source2_5 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source2_6 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source2_7 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source2_8 replica_top2 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode2_1 vbn vbpc replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode2_2 vbn vbpc replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode2_3 vbn vbpc replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode2_4 vbn vbpc replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode2_1 vbn vbpc_inner replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode2_2 vbn vbpc_inner replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode2_3 vbn vbpc_inner replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode2_4 vbn vbpc_inner replica_top2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source3_1 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source3_2 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source3_3 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -228,10 +228,10 @@ xreplica_source3_5 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source3_6 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source3_7 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source3_8 replica_top3 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode3_1 vbn vbpc replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode3_2 vbn vbpc replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode3_3 vbn vbpc replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode3_4 vbn vbpc replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode3_1 vbn vbpc_inner replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode3_2 vbn vbpc_inner replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode3_3 vbn vbpc_inner replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode3_4 vbn vbpc_inner replica_top3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source4_1 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source4_2 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source4_3 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -240,10 +240,10 @@ xreplica_source4_5 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source4_6 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source4_7 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source4_8 replica_top4 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode4_1 vbn vbpc replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode4_2 vbn vbpc replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode4_3 vbn vbpc replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode4_4 vbn vbpc replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode4_1 vbn vbpc_inner replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode4_2 vbn vbpc_inner replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode4_3 vbn vbpc_inner replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode4_4 vbn vbpc_inner replica_top4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source5_1 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source5_2 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source5_3 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -252,10 +252,10 @@ xreplica_source5_5 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source5_6 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source5_7 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source5_8 replica_top5 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode5_1 vbn vbpc replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode5_2 vbn vbpc replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode5_3 vbn vbpc replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode5_4 vbn vbpc replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode5_1 vbn vbpc_inner replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode5_2 vbn vbpc_inner replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode5_3 vbn vbpc_inner replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode5_4 vbn vbpc_inner replica_top5 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source6_1 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source6_2 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source6_3 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -264,10 +264,10 @@ xreplica_source6_5 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source6_6 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source6_7 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source6_8 replica_top6 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode6_1 vbn vbpc replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode6_2 vbn vbpc replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode6_3 vbn vbpc replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode6_4 vbn vbpc replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode6_1 vbn vbpc_inner replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode6_2 vbn vbpc_inner replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode6_3 vbn vbpc_inner replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode6_4 vbn vbpc_inner replica_top6 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source7_1 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source7_2 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source7_3 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -276,10 +276,10 @@ xreplica_source7_5 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source7_6 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source7_7 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source7_8 replica_top7 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode7_1 vbn vbpc replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode7_2 vbn vbpc replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode7_3 vbn vbpc replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode7_4 vbn vbpc replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode7_1 vbn vbpc_inner replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode7_2 vbn vbpc_inner replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode7_3 vbn vbpc_inner replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode7_4 vbn vbpc_inner replica_top7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 xreplica_source8_1 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source8_2 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source8_3 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -288,14 +288,14 @@ xreplica_source8_5 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4
 xreplica_source8_6 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source8_7 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xreplica_source8_8 replica_top8 replica_gate vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xreplica_cascode8_1 vbn vbpc replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode8_2 vbn vbpc replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode8_3 vbn vbpc replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xreplica_cascode8_4 vbn vbpc replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-xdiode_cascode1_1 vbn vbnc diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode1_2 vbn vbnc diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode1_3 vbn vbnc diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode1_4 vbn vbnc diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xreplica_cascode8_1 vbn vbpc_inner replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode8_2 vbn vbpc_inner replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode8_3 vbn vbpc_inner replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xreplica_cascode8_4 vbn vbpc_inner replica_top8 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+xdiode_cascode1_1 vbn vbnc_inner diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode1_2 vbn vbnc_inner diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode1_3 vbn vbnc_inner diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode1_4 vbn vbnc_inner diode_bottom1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source1_1 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source1_2 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source1_3 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -304,10 +304,10 @@ xdiode_source1_5 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source1_6 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source1_7 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source1_8 diode_bottom1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode2_1 vbn vbnc diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode2_2 vbn vbnc diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode2_3 vbn vbnc diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode2_4 vbn vbnc diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode2_1 vbn vbnc_inner diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode2_2 vbn vbnc_inner diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode2_3 vbn vbnc_inner diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode2_4 vbn vbnc_inner diode_bottom2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source2_1 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source2_2 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source2_3 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -316,10 +316,10 @@ xdiode_source2_5 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source2_6 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source2_7 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source2_8 diode_bottom2 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode3_1 vbn vbnc diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode3_2 vbn vbnc diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode3_3 vbn vbnc diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode3_4 vbn vbnc diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode3_1 vbn vbnc_inner diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode3_2 vbn vbnc_inner diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode3_3 vbn vbnc_inner diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode3_4 vbn vbnc_inner diode_bottom3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source3_1 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source3_2 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source3_3 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -328,10 +328,10 @@ xdiode_source3_5 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source3_6 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source3_7 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source3_8 diode_bottom3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode4_1 vbn vbnc diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode4_2 vbn vbnc diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode4_3 vbn vbnc diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode4_4 vbn vbnc diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode4_1 vbn vbnc_inner diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode4_2 vbn vbnc_inner diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode4_3 vbn vbnc_inner diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode4_4 vbn vbnc_inner diode_bottom4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source4_1 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source4_2 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source4_3 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -340,10 +340,10 @@ xdiode_source4_5 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source4_6 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source4_7 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source4_8 diode_bottom4 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode5_1 vbn vbnc diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode5_2 vbn vbnc diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode5_3 vbn vbnc diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode5_4 vbn vbnc diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode5_1 vbn vbnc_inner diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode5_2 vbn vbnc_inner diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode5_3 vbn vbnc_inner diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode5_4 vbn vbnc_inner diode_bottom5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source5_1 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source5_2 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source5_3 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -352,10 +352,10 @@ xdiode_source5_5 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source5_6 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source5_7 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source5_8 diode_bottom5 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode6_1 vbn vbnc diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode6_2 vbn vbnc diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode6_3 vbn vbnc diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode6_4 vbn vbnc diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode6_1 vbn vbnc_inner diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode6_2 vbn vbnc_inner diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode6_3 vbn vbnc_inner diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode6_4 vbn vbnc_inner diode_bottom6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source6_1 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source6_2 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source6_3 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -364,10 +364,10 @@ xdiode_source6_5 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source6_6 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source6_7 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source6_8 diode_bottom6 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode7_1 vbn vbnc diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode7_2 vbn vbnc diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode7_3 vbn vbnc diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode7_4 vbn vbnc diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode7_1 vbn vbnc_inner diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode7_2 vbn vbnc_inner diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode7_3 vbn vbnc_inner diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode7_4 vbn vbnc_inner diode_bottom7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source7_1 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source7_2 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source7_3 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -376,10 +376,10 @@ xdiode_source7_5 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0
 xdiode_source7_6 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source7_7 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source7_8 diode_bottom7 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiode_cascode8_1 vbn vbnc diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode8_2 vbn vbnc diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode8_3 vbn vbnc diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdiode_cascode8_4 vbn vbnc diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode8_1 vbn vbnc_inner diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode8_2 vbn vbnc_inner diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode8_3 vbn vbnc_inner diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdiode_cascode8_4 vbn vbnc_inner diode_bottom8 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=1.16 pd=4.29 ps=8.58
 xdiode_source8_1 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source8_2 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_source8_3 diode_bottom8 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -400,21 +400,48 @@ xvbpc_source_1 vbpc_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=
 xvbpc_source_2 vbpc_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xvbpc_source_3 vbpc_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xvbpc_source_4 vbpc_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xvbpc_diode vbpc vbpc vbpc_top vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xvbpc_diode vbpc_inner vbpc_inner vbpc_top vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * three fingers of an n coarse source
-xvbpc_sink_1 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvbpc_sink_2 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvbpc_sink_3 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbpc_sink_1 vbpc_inner vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbpc_sink_2 vbpc_inner vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbpc_sink_3 vbpc_inner vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * four fingers of an n coarse source
 xvbnc_source_1 vbnc_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvbnc_source_2 vbnc_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvbnc_source_3 vbnc_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvbnc_source_4 vbnc_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvbnc_diode vbnc vbnc vbnc_bottom vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xvbnc_diode vbnc_inner vbnc_inner vbnc_bottom vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * three fingers of a p coarse source
-xvbnc_feed_1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xvbnc_feed_2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xvbnc_feed_3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbnc_feed_1 vbnc_inner vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbnc_feed_2 vbnc_inner vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbnc_feed_3 vbnc_inner vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* cascode biases of the DAC halves
+* The halves' cascode gates get a generator of their own. Their switches kick
+* these lines at every step, and on the lines of the reference bank and the
+* replica such a kick modulated both through their sources' output
+* resistance for as long as the bias loop and the replica's filter took to
+* recover, about a microsecond.
+* four fingers of a p coarse source
+xvbpc_dac_source_1 vbpc_dac_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbpc_dac_source_2 vbpc_dac_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbpc_dac_source_3 vbpc_dac_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbpc_dac_source_4 vbpc_dac_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbpc_dac_diode vbpc vbpc vbpc_dac_top vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* three fingers of an n coarse source
+xvbpc_dac_sink_1 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbpc_dac_sink_2 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbpc_dac_sink_3 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* four fingers of an n coarse source
+xvbnc_dac_source_1 vbnc_dac_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbnc_dac_source_2 vbnc_dac_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbnc_dac_source_3 vbnc_dac_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbnc_dac_source_4 vbnc_dac_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbnc_dac_diode vbnc vbnc vbnc_dac_bottom vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* three fingers of a p coarse source
+xvbnc_dac_feed_1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbnc_dac_feed_2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvbnc_dac_feed_3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * wire estimates
 cwire_feedback feedback vss 30f

@@ -133,43 +133,45 @@ xsource1 vdd vss sum segment vb vbc out1 seg1 dump1 dac_p_half_source
 xsource0 vdd vss sum segment vb vbc out0 seg0 dump0 dac_p_half_source
 
 * binary divider, one unit a pair of fingers sharing a drain
-* Its gates sit on vb, which places the segment node about 0.2 V under the
-* cascode's source at every corner: both the cascode and the divider stay
-* saturated, where vbc would starve the divider at slow_cold.
+* Its gates sit on dump_low, a quiet copy of vb, which places the segment node
+* about 0.2 V under the cascode's source at every corner: both the cascode and
+* the divider stay saturated, where vbc would starve the divider at slow_cold.
+* On vb itself the segment node's moves at each step kicked the mirror line,
+* and the bias loop took about 100 ns to bring it back.
 * 5 % unit matching needs 8 um2, the length keeps the legs within 1 %
-xdivider8a1 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8a2 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8b1 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8b2 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8c1 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8c2 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8d1 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8d2 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8e1 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8e2 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8f1 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8f2 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8g1 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8g2 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8h1 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider8h2 leg8 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider4a1 leg4 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider4a2 leg4 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider4b1 leg4 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider4b2 leg4 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider4c1 leg4 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider4c2 leg4 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider4d1 leg4 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider4d2 leg4 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider2a1 leg2 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider2a2 leg2 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider2b1 leg2 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider2b2 leg2 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider11 leg1 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider12 leg1 vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8a1 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8a2 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8b1 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8b2 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8c1 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8c2 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8d1 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8d2 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8e1 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8e2 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8f1 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8f2 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8g1 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8g2 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8h1 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider8h2 leg8 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider4a1 leg4 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider4a2 leg4 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider4b1 leg4 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider4b2 leg4 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider4c1 leg4 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider4c2 leg4 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider4d1 leg4 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider4d2 leg4 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider2a1 leg2 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider2a2 leg2 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider2b1 leg2 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider2b2 leg2 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider11 leg1 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider12 leg1 dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
 * the fifth output is always dumped
-xdivider_spare1 spare vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xdivider_spare2 spare vb segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider_spare1 spare dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xdivider_spare2 spare dump_low segment vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=0.58 as=1.16 pd=4.29 ps=8.58
 
 * fine steering
 xsteer3 vdd vss sum leg8 fine_buffered3 dump_low dac_p_half_steer_fingered width=8
@@ -179,8 +181,9 @@ xsteer0 vdd vss sum leg1 fine_buffered0 dump_low dac_p_half_steer width=1
 * the spare unit always dumps, through a switch like the others
 xspare_switch vss dump_low spare vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dump gate low level
-* vb through 200 kOhm and 2 pF, so driver charge stays off the mirror line
+* dump gate and divider gate level
+* vb through 85 kOhm and 2 pF, so driver and divider charge stays off the
+* mirror line
 xdump_low_filter vb dump_low vss sky130_fd_pr__res_high_po_0p35 l=75
 xdump_low_decap vdd dump_low vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -502,7 +502,14 @@ def build(half):
     vb_x = array_x - 0.685
     for device, _ in rows:
         canvas.via(vb_x, device["pad"][1], "m1", "m3")
-    canvas.via(vb_x, divider["pad"][1], "m1", "m3")
+    dump_low_x = left_ring + 1.2
+    if pmos_half:
+        # The P divider's gates sit on dump_low, off the mirror line.
+        canvas.via(vb_x, divider["pad"][1], "m1", "m2")
+        canvas.hwire("m2", dump_low_x, vb_x, divider["pad"][1], 0.38)
+        canvas.via(dump_low_x, divider["pad"][1], "m2", "m3")
+    else:
+        canvas.via(vb_x, divider["pad"][1], "m1", "m3")
     canvas.vwire("m3", vb_x, rows[0][0]["pad"][1], rows[-1][0]["pad"][1], 0.4)
     canvas.label("m3", vb_x, rows[0][0]["pad"][1] + 1.0, "vb")
 
@@ -626,7 +633,6 @@ def build(half):
 
     # dump_low filter and decap
     if pmos_half:
-        dump_low_x = left_ring + 1.2
         dump_decap_w, dump_decap_l = sizes["dump_decap"]
         dump_decap = canvas.mos(steer_x, upper_y + 1.45, dump_decap_w, dump_decap_l, ["u", "d"], True)
         canvas.hwire("m1", left_ring, dump_decap["x"][0] + 0.145, dump_decap["up"])

@@ -26,6 +26,6 @@ Three fixes were tried, with ideal R and C in copies of iv_loop and dac_step fir
 | 2 kOhm and 1 pF in series from pcascode to vdd (res_high_po_0p35 l=1, MIM 22.4 um square) | 15.9 dB (fast_hot) to 20.6 dB (typical) | 50.0 degrees at fast_hot, 55.5 at fast_cold, 58.4 at typical, 50.6 at fs, hot, 1.62 V | 28.6 ns at fast_hot, 40.0 ns at slow_hot |
 | the same with fold_a filtered, w=4 equalizer inputs and 10 um Miller capacitors | 17 dB to 26 dB | 56.1 to 56.6 degrees at ss and fs, hot, 1.62 V | 48.0 ns at slow_hot |
 
-A slow equalizer leaves the output cascode to correct after each step: the fold nodes swing during the summing node's 240 mV excursion, pcascode is pushed away, and it returns with the equalizer's time constant, which dac_step reads as a tail near 1 LSB at 40 ns. Tied to pcascode_replica the kick also reaches the mirror side's cascode. The lead network keeps the equalizer fast for large steps and flattens its gain above 80 MHz at gm times 2 kOhm, under unity, so its loop no longer rings; but the I-V loop then loses the phase lead that the equalizer's feedforward gave it, and the phase margin falls to 50.0 degrees at fast_hot (the second try, iv_loop at the five corners through signoff sim). A coupling capacitor of 0.3 pF to 0.7 pF from pcascode to pcascode_replica on top of it gave back only 4 to 5 degrees (54.5 at fast_hot). Filtering fold_a's input to the equalizer removes the feedforward, but a corner near 5 MHz to 16 MHz made dac_step ring at slow_hot (46 ns), and without a filter a slow equalizer puts a -180 degree crossing near 9 MHz at 40 dB of loop gain.
+A slow equalizer leaves the output cascode to correct after each step: the fold nodes swing during the summing node's 240 mV excursion, pcascode is pushed away, and it returns with the equalizer's time constant, which dac_step reads as a tail near 1 LSB at 40 ns. Tied to pcascode_replica the kick also reaches the mirror side's cascode. The series RC keeps the equalizer fast for large steps and flattens its gain above 80 MHz at gm times 2 kOhm, under unity, so its loop no longer rings; but the I-V loop then loses the phase advance that the equalizer's feedforward gave it, and the phase margin falls to 50.0 degrees at fast_hot (the second try, iv_loop at the five corners through signoff sim). A coupling capacitor of 0.3 pF to 0.7 pF from pcascode to pcascode_replica on top of it gave back only 4 to 5 degrees (54.5 at fast_hot). Filtering fold_a's input to the equalizer removes the feedforward, but a corner near 5 MHz to 16 MHz made dac_step ring at slow_hot (46 ns), and without a filter a slow equalizer puts a -180 degree crossing near 9 MHz at 40 dB of loop gain.
 
-What is left is a trade between the equalizer's speed, which dac_step needs, and its separation from the I-V loop's crossover, which the margins need. A fold equalization that is not in the output branch's signal path (a replica of fold_a's operating point as the reference, with the equalizer fast only against fold_b) or more phase margin in the main loop itself, so that the lead network's loss can be afforded, are the next steps.
+What is left is a trade between the equalizer's speed, which dac_step needs, and its separation from the I-V loop's crossover, which the margins need. A fold equalization that is not in the output branch's signal path (a replica of fold_a's operating point as the reference, with the equalizer fast only against fold_b) or more phase margin in the main loop itself, so that the series RC's loss can be afforded, are the next steps.

@@ -72,10 +72,24 @@ xreset_xa xa strobe_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 xreset_xb xb strobe_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreset_da da strobe_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreset_db db strobe_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The reset's edge on da and db kicks the second stage's starved side up to
+* 2.6 V after a 64 LSB trial, and through the input pair the tail then kept
+* up to 1.7 V into the next decision. Reset to vdd, it starts every one alike.
+xreset_tail ltail strobe_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* latch output buffers and wiring
+* A nand3 input loads its node by what the gate's other inputs hold, so the SR
+* latch on xa and xb gave the side of the previous decision the lighter load
+* and a 64 LSB step followed by 0.5 LSB decided as before. Equal buffers give
+* both sides one load whatever the state.
+xbuf_xa xa vss vss vdd vdd xa_buffered sky130_fd_sc_hd__buf_1
+xbuf_xb xb vss vss vdd vdd xb_buffered sky130_fd_sc_hd__buf_1
+cwire_xa xa vss 1f
+cwire_xb xb vss 1f
 
 * sr latch, cleared while az is high
-xset xa hold_b vdd vss vss vdd vdd hold sky130_fd_sc_hd__nand3_1
-xclear xb hold az_off vss vss vdd vdd hold_b sky130_fd_sc_hd__nand3_1
+xset xa_buffered hold_b vdd vss vss vdd vdd hold sky130_fd_sc_hd__nand3_1
+xclear xb_buffered hold az_off vss vss vdd vdd hold_b sky130_fd_sc_hd__nand3_1
 
 * output buffer
 xbuf_dout hold vss vss vdd vdd dout sky130_fd_sc_hd__buf_2

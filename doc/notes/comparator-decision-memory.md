@@ -14,6 +14,8 @@ Each StrongARM output now drives a sky130_fd_sc_hd__buf_1 before the SR latch, s
 | fast_cold | 0 | 0.482 | 0.365 | -0.346 |
 | fast_hot | 0 | 0.696 | 0.398 | -0.428 |
 
-The overdrive is the input against the level that the DAC presents just before the strobe, in LSB. It comes out between 0.07 and 0.17 LSB short of 0.5 because the DAC has not yet settled 78 ns after a 64 LSB step. The worst decision time is the second decision of the code 191 conversion at slow_cold. The kick on the second stage remains: at fast_cold the starved node still reaches 2.6 V after the reset and is back 35 ns later, 27 ns before the next strobe. The preamplifier output is still moving then, by 3.2 mV over the last 7.5 ns before the strobe, from the side of the previous decision; at about 87 mV an LSB at its output that is a few hundredths of an LSB.
+The overdrive is the input against the level that the DAC presents just before the strobe, in LSB. It comes out between 0.07 and 0.17 LSB short of 0.5 because the DAC has not yet settled 78 ns after a 64 LSB step. The worst decision time is the second decision of the code 191 conversion at slow_cold. The kick on the second stage remains: at fast_cold the starved node still reaches 2.6 V after the reset and is back near 1.34 V 30 ns later, 32 ns before the next strobe. The preamplifier output is still moving then, by 3.2 mV over the last 7.5 ns before the strobe, from the side of the previous decision; with the preamplifier's gain near 30 that is about 0.04 LSB.
 
-autozero_loop at typical reads 81.42 degrees, as before, and comparator_noise at typical reads 102.9 uV against 102.6 uV before.
+The buffer adds about 0.15 ns: the slower 1 LSB decision at slow_cold takes 1.11 ns, against 0.96 ns before. The comparator as it was, run on the same bench at fast_cold, reads decision_errors 1 and t_decision_ns 16.3, since a decision that leaves dout where it was is read on a copy of dout forced across at 224 ns.
+
+autozero_loop reads 81.42 degrees at typical and 78.11 at slow_cold, as before. comparator_noise reads 102.9 uV at typical and 128.9 uV at slow_hot, against 102.6 and 128.9 uV before. The three conversions take 3.3 to 3.8 CPU-minutes a corner in signoff sim, about one more than the single conversion from reset did.

@@ -10,7 +10,7 @@ vreference reference_source 0 0.9 ac 1
 rreference reference_source vref 100
 ibias vdd ibias 10u
 
-xbias vdd 0 vref ibias vbp vbpc vbn vbnc vnamp bias
+xbias vdd 0 vref ibias vbp vbpc vbn vbnc vnamp dump_level bias
 xp vdd 0 sum vbp vbpc
 + p_out_sel7 p_out_sel6 p_out_sel5 p_out_sel4 p_out_sel3 p_out_sel2 p_out_sel1 p_out_sel0
 + p_seg_sel7 p_seg_sel6 p_seg_sel5 p_seg_sel4 p_seg_sel3 p_seg_sel2 p_seg_sel1 p_seg_sel0

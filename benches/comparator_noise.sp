@@ -8,14 +8,14 @@ vsupply vdd 0 {vdd}
 vreference reference 0 0.9
 rreference reference vref 100
 ibias vdd ibias 10u
-xbias vdd 0 vref ibias vbp vbpc vbn vbnc vnamp bias
+xbias vdd 0 vref ibias vbp vbpc vbn vbnc vnamp dump_level bias
 
 * word, decoded into the 58 select nets
 vcode code 0 127
 .include $ROOT/build/dac/select_sweep.inc
 
 * dac halves and converter, wired as in the core
-xdac_p vdd 0 sum vbp vbpc p_out_sel7 p_out_sel6 p_out_sel5 p_out_sel4 p_out_sel3 p_out_sel2
+xdac_p vdd 0 sum vbp vbpc dump_level p_out_sel7 p_out_sel6 p_out_sel5 p_out_sel4 p_out_sel3 p_out_sel2
 + p_out_sel1 p_out_sel0 p_seg_sel7 p_seg_sel6 p_seg_sel5 p_seg_sel4 p_seg_sel3 p_seg_sel2 p_seg_sel1
 + p_seg_sel0 p_dump_sel7 p_dump_sel6 p_dump_sel5 p_dump_sel4 p_dump_sel3 p_dump_sel2 p_dump_sel1
 + p_dump_sel0 p_fine3 p_fine2 p_fine1 p_fine0 p_half_on dac_p_half

@@ -10,8 +10,8 @@
 * The bias and each half's sources meet the supply on nodes of their own, which
 * no other block's current shares: 1 mV between the reference bank and the P
 * sources moves the P current by 1.6 %.
-xbias vdd_mirror vss_mirror vref ibias vbp vbpc vbn vbnc vnamp bias
-xdac_p vdd_mirror vss sum vbp vbpc p_out_sel7 p_out_sel6 p_out_sel5 p_out_sel4 p_out_sel3 p_out_sel2
+xbias vdd_mirror vss_mirror vref ibias vbp vbpc vbn vbnc vnamp dump_level bias
+xdac_p vdd_mirror vss sum vbp vbpc dump_level p_out_sel7 p_out_sel6 p_out_sel5 p_out_sel4 p_out_sel3 p_out_sel2
 + p_out_sel1 p_out_sel0 p_seg_sel7 p_seg_sel6 p_seg_sel5 p_seg_sel4 p_seg_sel3 p_seg_sel2 p_seg_sel1
 + p_seg_sel0 p_dump_sel7 p_dump_sel6 p_dump_sel5 p_dump_sel4 p_dump_sel3 p_dump_sel2 p_dump_sel1
 + p_dump_sel0 p_fine3 p_fine2 p_fine1 p_fine0 p_half_on dac_p_half

@@ -25,7 +25,7 @@ xpull_down out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 .ends dac_p_half_inverter
 
 * one cascoded 16-unit source with its three switches
-.subckt dac_p_half_source vdd vss sum segment vb vbc out_sel seg_sel dump_sel
+.subckt dac_p_half_source vdd vss sum segment vb vbc dump_level out_sel seg_sel dump_sel
 * 1280 um2 near weak inversion, so vb sits high enough for the divider at
 * fast_hot. Eight fingers of the drawn width, as the bias's mirror copies:
 * the kit's models give a narrow finger another current at the same W/L.
@@ -59,7 +59,7 @@ xdump_switch2 vss dump_gate tap vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=1.
 * gate drivers
 xout_driver vdd vss vss out_sel out_gate dac_p_half_driver
 xseg_driver vdd vss seg_sel seg_gate dac_p_half_segment_driver
-xdump_driver vdd vss vss dump_sel dump_gate dac_p_half_driver
+xdump_driver vdd vss dump_level dump_sel dump_gate dac_p_half_driver
 .ends dac_p_half_source
 
 * one divider output with its steering pair
@@ -86,7 +86,7 @@ xdump_switch1 vss dump_gate leg vdd sky130_fd_pr__pfet_01v8_lvt w={width/2} l=0.
 xdump_switch2 vss dump_gate leg vdd sky130_fd_pr__pfet_01v8_lvt w={width/2} l=0.35 ad={0.0725*width} as={0.145*width} pd={width/2+0.29} ps={width+0.58}
 .ends dac_p_half_steer_fingered
 
-.subckt dac_p_half vdd vss sum vb vbc out_sel7 out_sel6 out_sel5 out_sel4 out_sel3 out_sel2 out_sel1 out_sel0
+.subckt dac_p_half vdd vss sum vb vbc dump_level out_sel7 out_sel6 out_sel5 out_sel4 out_sel3 out_sel2 out_sel1 out_sel0
 + seg_sel7 seg_sel6 seg_sel5 seg_sel4 seg_sel3 seg_sel2 seg_sel1 seg_sel0
 + dump_sel7 dump_sel6 dump_sel5 dump_sel4 dump_sel3 dump_sel2 dump_sel1 dump_sel0
 + fine3 fine2 fine1 fine0 half_on
@@ -123,14 +123,14 @@ xbuf_fine0 fine0 vss vss vdd vdd fine_buffered0 sky130_fd_sc_hd__buf_1
 xbuf_half half_on vss vss vdd vdd half_buffered sky130_fd_sc_hd__buf_1
 
 * coarse sources
-xsource7 vdd vss sum segment vb vbc out7 seg7 dump7 dac_p_half_source
-xsource6 vdd vss sum segment vb vbc out6 seg6 dump6 dac_p_half_source
-xsource5 vdd vss sum segment vb vbc out5 seg5 dump5 dac_p_half_source
-xsource4 vdd vss sum segment vb vbc out4 seg4 dump4 dac_p_half_source
-xsource3 vdd vss sum segment vb vbc out3 seg3 dump3 dac_p_half_source
-xsource2 vdd vss sum segment vb vbc out2 seg2 dump2 dac_p_half_source
-xsource1 vdd vss sum segment vb vbc out1 seg1 dump1 dac_p_half_source
-xsource0 vdd vss sum segment vb vbc out0 seg0 dump0 dac_p_half_source
+xsource7 vdd vss sum segment vb vbc dump_level out7 seg7 dump7 dac_p_half_source
+xsource6 vdd vss sum segment vb vbc dump_level out6 seg6 dump6 dac_p_half_source
+xsource5 vdd vss sum segment vb vbc dump_level out5 seg5 dump5 dac_p_half_source
+xsource4 vdd vss sum segment vb vbc dump_level out4 seg4 dump4 dac_p_half_source
+xsource3 vdd vss sum segment vb vbc dump_level out3 seg3 dump3 dac_p_half_source
+xsource2 vdd vss sum segment vb vbc dump_level out2 seg2 dump2 dac_p_half_source
+xsource1 vdd vss sum segment vb vbc dump_level out1 seg1 dump1 dac_p_half_source
+xsource0 vdd vss sum segment vb vbc dump_level out0 seg0 dump0 dac_p_half_source
 
 * binary divider, one unit a pair of fingers sharing a drain
 * Its gates sit on dump_low, a quiet copy of vb, which places the segment node

@@ -386,7 +386,9 @@ def build(half):
     substrate_tap_y = nfet_y + down_width + 0.6
     vss_y = nfet_y + down_width + 1.6
     low_y = vss_y + 0.8
-    hop_y = low_y + 0.8
+    # the P half's coarse dump drivers pull down to dump_level, a rail of its own
+    level_y = low_y + 0.8
+    hop_y = (level_y if pmos_half else low_y) + 0.8
     buffer_y = hop_y + 0.9
     label_y = buffer_y + 4.1
     top_y = label_y + 0.7
@@ -466,7 +468,7 @@ def build(half):
             kind = "segment_driver" if names[index] == "seg_sel" else "driver"
             if pmos_half:
                 driver_x = base + block_pitch * index
-                driver = block(driver_x, kind, vss_y)
+                driver = block(driver_x, kind, level_y if names[index] == "dump_sel" else vss_y)
                 from_buffer([driver], driver["pad_x"] - 1.14, "%s%d" % (names[index], column))
             else:
                 inverter_x = base + block_pitch * 2 * index
@@ -676,6 +678,9 @@ def build(half):
     canvas.hwire("m2", segment_x - 0.25, array_x + 8 * column_pitch, segment_y, 0.4)
     canvas.hwire("m2", 0.0, right_edge, dump_y, 0.4)
     canvas.hwire("m2", 0.0, right_edge, vss_y, 0.4)
+    if pmos_half:
+        canvas.hwire("m2", array_x, right_edge, level_y, 0.4)
+        canvas.label("m2", right_edge - 1.0, level_y, "dump_level")
     canvas.hwire("m2", left_ring, ring_right + 1.25, vdd_y, 0.4)
     for x in (0.205, right_edge - 0.205):
         canvas.via(x, vss_y, "m1", "m2")

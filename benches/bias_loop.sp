@@ -11,7 +11,7 @@ rreference reference_source vref 100
 ibias vdd ibias 10u
 
 xbias vdd 0 vref ibias vbp vbpc vbn vbnc vnamp dump_level bias
-xp vdd 0 sum vbp vbpc
+xp vdd 0 sum vbp vbpc dump_level
 + p_out_sel7 p_out_sel6 p_out_sel5 p_out_sel4 p_out_sel3 p_out_sel2 p_out_sel1 p_out_sel0
 + p_seg_sel7 p_seg_sel6 p_seg_sel5 p_seg_sel4 p_seg_sel3 p_seg_sel2 p_seg_sel1 p_seg_sel0
 + p_dump_sel7 p_dump_sel6 p_dump_sel5 p_dump_sel4 p_dump_sel3 p_dump_sel2 p_dump_sel1

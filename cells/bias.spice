@@ -444,19 +444,24 @@ xvbnc_dac_feed_2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11
 xvbnc_dac_feed_3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * dump gate level of the P half's coarse sources
-* A copy of the coarse dump switch at its current density, its source on vref,
-* sets the level one lvt switch's vsg under vref, so a dumped source's tap
+* The level sits one lvt switch's vsg under vref, so a dumped source's tap
 * rests near the summing node's 0.9 V at every corner. With the dump gates at
-* vss the taps rested 0.33 V under sum, and each source's drain moved with
-* its path and kicked vbp at every step. vref supplies this copy's 1 uA.
-xdump_level_replica dump_level dump_level vref vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* a tenth of a vnamp unit
-xdump_level_sink dump_level vnamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 20 pF takes the dump drivers' charge
+* vss the taps rested 0.33 V under sum, and each source's drain moved with its
+* path and kicked vbp at every step. A follower lifts vref by one vsg and two
+* diodes take two off, all three copies of the coarse dump switch at its
+* current density, so vref feeds a gate alone: a copy with its source on vref
+* drew 1 uA, which the reference's 100 Ohm turned into 0.015 LSB of gain.
+* two fingers of a p coarse source, 4 uA
+xdump_level_feed_1 dump_level_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdump_level_feed_2 dump_level_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdump_level_follower vss vref dump_level_top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_level_upper dump_level_middle dump_level_middle dump_level_top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdump_level_lower dump_level dump_level dump_level_middle vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one finger of an n coarse source, 2 uA
+xdump_level_sink dump_level vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10 pF takes the dump drivers' charge
 xdump_level_decap1 dump_level vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdump_level_decap2 dump_level vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdump_level_decap3 dump_level vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdump_level_decap4 dump_level vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * wire estimates
 cwire_feedback feedback vss 30f

@@ -284,3 +284,51 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
      - The kick ties vbpc to vbp and vbnc to vbpc instead; bias_startup reads 5.0 us to 6.3 us.
      - bias_startup at every corner and at the crossings (doc/crossings.md);
        doc/notes/bias-cascode-kick-level.md
+   * - 33
+     - dac_step took each final value 93.75 ns after its step, where the output was still moving.
+       Against the word's DC level the lone 255 to 0 step needed 47.8 ns at slow_hot and was
+       0.27 LSB off at 93.75 ns at typical. The halves' switches kicked the cascode lines that
+       also biased the reference bank and the replica, each P source's drain moved with its
+       path (a dumped tap rested 0.33 V under sum), and the P divider's gates sat on vbp; each
+       kick took the bias loop or the replica's filter 100 ns to 1 us to recover.
+     - high
+     - dac_step judges both lone steps and the back-to-back sequence against the DC levels; the
+       halves' cascode lines come from a generator of their own, the P coarse sources dump at a
+       level one switch vsg under vref, and the P divider's gates sit on dump_low.
+       The residue at the next trial is a project row (0.1 LSB).
+     - dac_step at every corner on the extracted halves; doc/notes/dac-step-tail.md
+   * - 34
+     - With the top plate floating as in the trials, the I-V loop's gain margin is 5.3 dB to
+       7.5 dB at the five corners and 3.1 dB at ss, 1.62 V, 85 C, low resistors; the phase margin
+       at fs, 1.62 V, 85 C, low resistors is 49.7 deg. The fold equalizer's own loop rings near
+       300 MHz, and iv_loop read the first unity crossing only.
+     - high
+     - Not mended: three recorded attempts traded the gain margin against the phase margin at
+       fast_hot or against dac_step. iv_loop judges every -180 deg crossing with the plate held
+       and floating; the project row iv_gain_margin stays open in signoff/pending.
+     - iv_loop at every corner and at sf and fs crossings; doc/notes/iv-equalizer-gain-margin.md
+   * - 35
+     - At fast_cold the comparator decided 0.35 LSB against its previous decision after the step
+       from word 127 to 191 as before: the StrongARM outputs drove nand3 inputs whose load
+       depended on the stored state, and the latch tail kept up to 1.7 V from the last reset.
+     - medium
+     - Matched buffers between the StrongARM outputs and the SR latch, and a reset device on the
+       tail; adc_dc's quiet codes 91 and 164 become 64 and 191.
+     - comparator_decision with 0.5 LSB after 64 LSB steps both ways at every corner;
+       doc/notes/comparator-decision-memory.md
+   * - 36
+     - All blocks met one ideal supply in every bench. 1 mV between the reference bank and the P
+       half moves word 0 by 2 LSB, and 1 mV on the N half's vss moves word 255 by 0.8 LSB.
+     - high
+     - adc_core's pins vdd_mirror and vss_mirror carry the bias and the halves' sources alone.
+     - dac_rail with 1 Ohm in every strap (project row, 0.25 LSB) at every corner;
+       doc/notes/dac-supply-pins.md
+   * - 37
+     - fast_cold carries the thinnest margins: quiet codes 218 and 253 read one high over
+       mismatch, dac_inl 0.358 LSB and dac_gain_error 0.1267 LSB against 0.127. A whole-number
+       code error cannot show what is left.
+     - medium
+     - Not mended here: after rows 33 and 36 dac_gain_error still reads 0.1267 LSB at fast_cold.
+       Transition levels at every corner come with the model's code-density record, which is not
+       built yet.
+     - dac_linearity at every corner; the model's records (signoff/pending)

@@ -25,6 +25,22 @@ reference, so the LSB does not move with resistor process or temperature.
                          bias (vref across 7.03 kOhm, replica P-to-N)
 ```
 
+## Pins
+
+cells/adc_core.spice is the analog part; rtl/adc_logic drives its controls and select lines.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V for the I-V converter, comparator, sample-and-hold and the switch drivers; the P half's dumped current returns to vss, the N half's to vdd |
+| vdd_mirror, vss_mirror | supply | the bias (reference bank, replica, cascode generators) and the DAC sources: vdd_mirror feeds the P half, vss_mirror the N half. Each joins vdd or vss at the pad by a strap of its own, which no other block's current shares |
+| vin | input | 0.5 V to 1.3 V, sampled through S1 |
+| vref | input | 0.9 V reference; it feeds gates only |
+| ibias | input | 10 uA into the amplifier bias |
+| track, az, strobe | input | sample, auto-zero and latch controls from adc_logic |
+| p_out_sel[7:0], p_seg_sel[7:0], p_dump_sel[7:0], p_fine[3:0], p_half_on | input | P half selects from the switch decoder |
+| n_out_sel[7:0], n_seg_sel[7:0], n_dump_sel[7:0], n_fine[3:0], n_half_on | input | N half selects from the switch decoder |
+| dout | output | comparator decision, 1 when vin lies above the DAC level |
+
 ## Results
 
 Every row of both configurations at every corner is in doc/results.md, written by
@@ -151,14 +167,15 @@ dac_linearity also runs 20 mismatch samples at typical for dac_dnl and the gain 
 | Bench | What it does | Prints |
 |---|---|---|
 | dac_linearity | 256 operating points of both DAC halves, the bias and the I-V converter, select patterns written by the SystemVerilog decoder | dnl_max_lsb, inl_max_lsb, each half's full-scale gain error, each coarse source's saturation margin |
-| dac_step | full-scale DAC step into the sampling capacitor | settle_ns, the summing node's excursion |
+| dac_step | full-scale DAC steps into the sampling capacitor, each lone step from the first word's operating point and a back-to-back pair, judged against the second word's DC level | settle_ns (worse lone step), residue_lsb at the next trial, the sequence's figures, the summing node's excursion |
 | dac_psrr | AC on vdd at 1 MHz at words 0, 127, 128 and 255 | psrr_db, and each word's rejection |
-| iv_loop, bias_loop, autozero_loop | loop gain broken inside the real loop with its real loads; autozero_loop has the real DAC halves | pm_deg, unity-gain frequency |
+| dac_rail | adc_core with 1 Ohm in each supply strap, operating points at words 0, 127, 128 and 255 against the same run without the drops | rail_error_max_lsb |
+| iv_loop, bias_loop, autozero_loop | loop gain broken inside the real loop with its real loads; autozero_loop has the real DAC halves; iv_loop with the top plate held and floating | pm_deg, unity-gain frequency; iv_loop also gm_db over every -180 deg crossing and return_min_db |
 | bias_startup | 1 us supply ramp with adc_core, each half at full scale into the I-V converter | startup_us to 1 % of the final current |
 | comparator_noise | .noise of the preamplifier at its trip point with the real bias, DAC halves and I-V converter on sum, an estimate | noise_uv_rms |
-| comparator_decision | adc_core with a 1 LSB overdrive either side of levels 127 and 129, the DAC changing half | decision_errors, t_decision_ns |
+| comparator_decision | adc_core in three conversions: 1 LSB either side of levels 127 and 129 with the DAC changing half, and 0.5 LSB against the previous decision after the steps from word 127 to 63 and to 191 | decision_errors, t_decision_ns, each new case's overdrive at the strobe |
 | switch_resistance | on-resistance of S1 and S2 over 0.5 V to 1.3 V after their bootstrap capacitors charge | ron_max_ohm |
-| adc_dc | the whole converter with the logic in d_cosim, input through 1 kOhm, eight quiet conversions and 24 under supply edges | code_error_max_lsb, code_move_max_lsb, first_code_error_lsb, power_mw |
+| adc_dc | the whole converter with the logic in d_cosim, input through 1 kOhm, eight quiet conversions (codes 2, 37, 64, 127, 128, 191, 218, 253) and 24 under supply edges | code_error_max_lsb, code_move_max_lsb, first_code_error_lsb, power_mw |
 | logic_check, logic_icarus | all 256 code-centre inputs and both over-range inputs around the model, with the DAC word's sequence and timing | failures, checks |
 | logic_reset | release from unknown state in Icarus | unknown_outputs, early_valid |
 | logic_flow | the stock sky130hd flow of adc_logic, timed at its slow and fast Liberty corners with a 5 % derate | route_violations, slack_slow_ns, slack_fast_ns |

@@ -202,7 +202,7 @@ xdecap_vbc_b vdd vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7
 
 * wire loads, from the drawn half's extraction
 cwire_sum sum vss 73f
-cwire_vb vb vss 680f
+cwire_vb vb vss 610f
 cwire_vbc vbc vss 130f
 cwire_segment segment vss 100f
 cwire_leg8 leg8 vss 43f
@@ -210,4 +210,6 @@ cwire_leg4 leg4 vss 46f
 cwire_leg2 leg2 vss 36f
 cwire_leg1 leg1 vss 25f
 cwire_spare spare vss 19f
+cwire_dump_low dump_low vss 120f
+cwire_dump_level dump_level vss 23f
 .ends dac_p_half

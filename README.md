@@ -139,8 +139,8 @@ are interdigitated about their centre, and the switches and their drivers stand 
 
 | Cell | Size (um) | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|
-| dac_p_half | 243.2 x 249.1 | 0, 0 | match, 395 devices |
-| dac_n_half | 278.5 x 80.1 | 0, 0 | match, 445 devices |
+| dac_p_half | 243.2 x 249.8 | 0, 0 | match, 395 devices |
+| dac_n_half | 278.5 x 80.0 | 0, 0 | match, 445 devices |
 
 ![dac_p_half](doc/plots/dac_p_half_layout.png)
 ![dac_n_half](doc/plots/dac_n_half_layout.png)

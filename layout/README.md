@@ -13,17 +13,17 @@ Both halves share one floorplan. From bottom to top:
 | Cascodes | one four-finger cascode at the foot of each source's column; the half-unit cascode under its steering pair |
 | Switches | each source's output, segment and dump switch, the five steering pairs and the spare dump switch |
 | Buses | sum, the dump rail and segment in metal 2; the dump rail shields sum from segment |
-| Drivers | each switch's driver straight above it, pull-up under pull-down, with the steering inverters beside them; the seg switch's driver has its strong and weak devices the other way round |
+| Drivers | each switch's driver straight above it, pull-up under pull-down, with the steering inverters beside them; the seg switch's driver has its strong and weak devices the other way round; the rails vss, dump_low and, in the P half, dump_level in metal 2 above them, the coarse dump drivers pulling down to dump_level |
 | Buffers | one buf_1 a control input; the port labels sit at the top |
 
-The mirror line decaps, the half-unit source and, in the P half, the dump_low decap and the 75 um res_high_po_0p35 filter lie left of the array under the steering columns. An outer substrate ring carries vss, and an inner ring around the sources carries vdd (n-tap, P half) or vss (p-tap, N half). More taps run along every channel, beside each piece of a P source row, between the cascodes, beside each decap and over the driver nfets, so that no diffusion lies more than 15 um from a tap of its kind.
+The mirror line decaps, the half-unit source and, in the P half, the dump_low decap and the 75 um res_high_po_0p35 filter lie left of the array under the steering columns. In the P half the divider's gate pad joins dump_low's metal 3 riser by a metal 2 run under the vb line, so the divider's gates stay off vb. An outer substrate ring carries vss, and an inner ring around the sources carries vdd (n-tap, P half) or vss (p-tap, N half). More taps run along every channel, beside each piece of a P source row, between the cascodes, beside each decap and over the driver nfets, so that no diffusion lies more than 15 um from a tap of its kind.
 
 Each coarse source is drawn as eight fingers of 40 um by 4 um in the P half and eight of 2 um by 10 um in the N half, its cascode as four fingers (20 um and 4 um) and each divider unit as two (4 um and 8 um). The channel taps reach only 15 um into a row, so the P half's 40 um fingers need the taps between the pieces of each row. The array is then narrower than the cascode columns and the divider, and the inner ring is drawn around the widest of them. LVS compares the total width of parallel fingers, but the extracted netlist keeps each finger, and the kit's models give a narrow finger another current than a wide device of the same W/L. The bias's P reference, replica and N diode therefore have to be fingers of the same width as the source units, or the extracted halves' levels leave the schematic's (doc/notes/dac-source-finger-width.md).
 
 | Cell | Width x height (um) | Devices matched |
 |---|---|---|
-| dac_p_half | 243.2 x 248.9 | 325 |
-| dac_n_half | 278.5 x 79.5 | 371 |
+| dac_p_half | 243.2 x 249.8 | 395 |
+| dac_n_half | 278.5 x 80.0 | 445 |
 
 ## Inner net names
 

@@ -1,4 +1,8 @@
 dac_step
+
+* KLU gives the same figures as Sparse at typical in 70 % of the time.
+.option klu
+
 * supplies, reference and amplifier bias
 vsupply vdd 0 {vdd}
 vreference reference 0 0.9

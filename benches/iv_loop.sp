@@ -1,4 +1,8 @@
 iv_loop
+
+* KLU gives the same margins as Sparse at typical, to 0.01 degree.
+.option klu
+
 * supplies, reference and amplifier bias
 vsupply vdd 0 {vdd}
 vreference reference 0 0.9

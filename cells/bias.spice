@@ -416,45 +416,32 @@ xvbnc_feed_1 vbnc_inner vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=
 xvbnc_feed_2 vbnc_inner vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xvbnc_feed_3 vbnc_inner vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* cascode biases of the DAC halves
-* The halves' cascode gates get a generator of their own. Their switches kick
-* these lines at every step, and on the lines of the reference bank and the
-* replica such a kick modulated both through their sources' output
-* resistance for as long as the bias loop and the replica's filter took to
-* recover, about a microsecond.
-* four fingers of a p coarse source
-xvbpc_dac_source_1 vbpc_dac_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xvbpc_dac_source_2 vbpc_dac_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xvbpc_dac_source_3 vbpc_dac_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xvbpc_dac_source_4 vbpc_dac_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xvbpc_dac_diode vbpc vbpc vbpc_dac_top vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* three fingers of an n coarse source
-xvbpc_dac_sink_1 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvbpc_dac_sink_2 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvbpc_dac_sink_3 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* four fingers of an n coarse source
-xvbnc_dac_source_1 vbnc_dac_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvbnc_dac_source_2 vbnc_dac_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvbnc_dac_source_3 vbnc_dac_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvbnc_dac_source_4 vbnc_dac_bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvbnc_dac_diode vbnc vbnc vbnc_dac_bottom vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* three fingers of a p coarse source
-xvbnc_dac_feed_1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xvbnc_dac_feed_2 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xvbnc_dac_feed_3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* cascode lines of the DAC halves
+* The halves' switches kick their cascode lines at every step. On lines shared
+* with the reference bank's and the replica's cascodes such a kick modulated
+* both currents through their sources' output resistance for as long as the
+* bias loop and the replica's filter took to restore them, about a
+* microsecond. The halves' lines see the generators through about 100 kOhm,
+* which carries no current, so their DC level stays that of the bank's; a
+* generator of their own left its mismatch between the bank and the P half and
+* raised the P half's gain spread from 0.247 to 0.311 LSB rms.
+xvbpc_filter vbpc_inner vbpc vss sky130_fd_pr__res_high_po_0p35 l=100
+xvbnc_filter vbnc_inner vbnc vss sky130_fd_pr__res_high_po_0p35 l=100
 
 * dump gate level of the P half's coarse sources
 * The level sits one lvt switch's vsg under vref, so a dumped source's tap
 * rests near the summing node's 0.9 V at every corner. With the dump gates at
 * vss the taps rested 0.33 V under sum, and each source's drain moved with its
 * path and kicked vbp at every step. A follower lifts vref by one vsg and two
-* diodes take two off, all three copies of the coarse dump switch at its
-* current density, so vref feeds a gate alone: a copy with its source on vref
-* drew 1 uA, which the reference's 100 Ohm turned into 0.015 LSB of gain.
+* diodes take two off, all three copies of the coarse dump switch, so vref
+* feeds a gate alone: a copy with its source on vref drew 1 uA, which the
+* reference's 100 Ohm turned into 0.015 LSB of gain.
 * two fingers of a p coarse source, 4 uA
 xdump_level_feed_1 dump_level_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdump_level_feed_2 dump_level_top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xdump_level_follower vss vref dump_level_top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* at twice the density, which lifts dumped taps from 60 mV to 90 mV under sum
+* to within about 30 mV
+xdump_level_follower vss vref dump_level_top vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdump_level_upper dump_level_middle dump_level_middle dump_level_top vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdump_level_lower dump_level dump_level dump_level_middle vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one finger of an n coarse source, 2 uA

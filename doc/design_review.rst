@@ -293,8 +293,8 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
        kick took the bias loop or the replica's filter 100 ns to 1 us to recover.
      - high
      - dac_step judges both lone steps and the back-to-back sequence against the DC levels; the
-       halves' cascode lines come from a generator of their own, the P coarse sources dump at a
-       level one switch vsg under vref, and the P divider's gates sit on dump_low.
+       halves' cascode lines see the bias's generators through 100 kOhm, the P coarse sources
+       dump at a level one switch vsg under vref, and the P divider's gates sit on dump_low.
        The residue at the next trial is a project row (0.1 LSB).
      - dac_step at every corner on the extracted halves; doc/notes/dac-step-tail.md
    * - 34

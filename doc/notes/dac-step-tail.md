@@ -21,7 +21,11 @@ The fixes, in the order they were tried at typical (residue of the lone 255 to 0
 | P dump gates at a level from a copy of the dump switch with its source on vref, 1 uA | 0.03 |
 | the same copy at 0.1 uA, w=0.42 l=1.5 | 0.11 |
 | a pfet follower of vref and two diodes, three copies of the dump switch at its current density | 0.05 |
+| the halves' cascode lines fed from the bank's generators through 100 kOhm instead of a generator of their own | 0.06 |
+| the follower at twice the density | 0.03 |
 
-The first row and the last four are runs of the drawn and extracted half; rows two to five edited the extracted netlist of the earlier layout in a copy of the bench. The nfet follower's level did not track the lvt switch's threshold: at fast_hot a dumped tap rested at 0.66 V. A copy of the switch with its source on vref sets the level one vsg under vref at the switch's own current density, so a dumped tap rests near 0.9 V and a source's drain no longer moves when its path changes; but its 1 uA through the reference's 100 Ohm lowered both halves' gain by 0.015 LSB, and dac_gain_error read 0.143 LSB at fast_cold. At 0.1 uA a long copy no longer matched the switch's threshold (taps at 0.73 V at typical). The level now comes from a pfet follower whose gate is vref, under two diodes, all three at the switch's current density: vref feeds a gate alone, and the level is vref plus one vsg less two. The faster bias loop did not help, since the kicks did not come from it.
+The first row and the last six are runs of the drawn and extracted half; rows two to five edited the extracted netlist of the earlier layout in a copy of the bench. The nfet follower's level did not track the lvt switch's threshold: at fast_hot a dumped tap rested at 0.66 V. A copy of the switch with its source on vref sets the level one vsg under vref at the switch's own current density, so a dumped tap rests near 0.9 V and a source's drain no longer moves when its path changes; but its 1 uA through the reference's 100 Ohm lowered both halves' gain by 0.015 LSB, and dac_gain_error read 0.143 LSB at fast_cold. At 0.1 uA a long copy no longer matched the switch's threshold (taps at 0.73 V at typical). The level now comes from a pfet follower whose gate is vref, under two diodes, all three at the switch's current density: vref feeds a gate alone, and the level is vref plus one vsg less two. The faster bias loop did not help, since the kicks did not come from it.
 
-With all of it (the P divider on dump_low, the halves' cascode generator, the dump level from the follower and diodes) the lone steps settle in 36.3, 43.9, 22.9, 29.3 and 29.6 ns at typical, slow_hot, slow_cold, fast_cold and fast_hot, and the residue at 93.75 ns is 0.053, 0.078, 0.035, 0.050 and 0.091 LSB (`signoff sim ... dac_step`, extracted halves, 26 Dec 2026). In the back-to-back sequence the down step follows the up step by 100 ns, and its residue is 0.23 to 0.27 LSB; that is printed beside the lone figures as sequence_residue_lsb.
+A generator of their own for the halves' cascode lines left the two generators' mismatch between the bank and the P half: dac_gain_spread_p read 0.311 LSB rms over the 20 samples in CI, against 0.253. The halves' lines now see the bank's generators through about 100 kOhm of res_high_po, which carries no current, so their DC level is the bank's, and the kicks reach the bank and the replica only through a filter of about a microsecond; the spread read 0.245 LSB (`signoff sim ... dac_linearity` at typical with 20 samples). The follower ran at the diodes' density at first and left dumped taps 60 mV (typical) to 90 mV (fast_hot) under sum; at twice the density it lifts them by about 30 mV.
+
+With all of it (the P divider on dump_low, the filtered cascode lines, the dump level from the follower and diodes) the lone steps settle in 35.3, 41.1, 23.2, 28.7 and 29.1 ns at typical, slow_hot, slow_cold, fast_cold and fast_hot, and the residue at 93.75 ns is 0.030, 0.047, 0.013, 0.040 and 0.076 LSB (`signoff sim ... dac_step`, extracted halves, 26 Dec 2026). In the back-to-back sequence the down step follows the up step by 100 ns, and its residue is 0.21 to 0.26 LSB, left from the up step; that is printed beside the lone figures as sequence_residue_lsb.

@@ -1,5 +1,6 @@
 import datetime
 import os
+import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,8 @@ BENCHES = {
     "comparator": ["autozero_loop", "comparator_decision"],
     "sample_hold": ["switch_resistance"],
 }
+
+FIGURE = re.compile(r"\s*[A-Za-z_]\w*=")
 
 # the sampling switches' on-resistance at the locked corners that reach the range's ends
 SWITCH_CORNERS = ["slow_cold", "slow_hot", "fast_hot"]
@@ -50,7 +53,9 @@ def run_job(job):
 
 def ran(bench, corner, output):
     """signoff sim prints a line of figures for every bench run that it could read."""
-    return any(line.startswith(f"{bench} {corner}:") for line in output)
+    prefix = f"{bench} {corner}:"
+    # a run that timed out or crashed gets a line under the same prefix, with no figure in it
+    return any(line.startswith(prefix) and FIGURE.match(line[len(prefix):]) for line in output)
 
 
 def describe(corner):

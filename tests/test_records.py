@@ -86,3 +86,11 @@ def test_a_bench_ran_only_when_signoff_printed_its_figures():
     assert ran("iv_loop", "slow_cold_high_supply", output)
     assert not ran("dac_step", "slow_cold_high_supply", output)
     assert not ran("iv_loop", "slow_cold", output)
+
+
+def test_a_bench_that_timed_out_did_not_run():
+    output = ["dac_linearity sf_cold_high_supply_high_resistors: ngspice had not finished after 30 minutes "
+              "(patience = 3 triples every time-out); see build/crossings/run.log",
+              "dac_step sf_cold_high_supply_high_resistors: settle_ns=35.939"]
+    assert not ran("dac_linearity", "sf_cold_high_supply_high_resistors", output)
+    assert ran("dac_step", "sf_cold_high_supply_high_resistors", output)

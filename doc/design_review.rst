@@ -299,8 +299,8 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
      - dac_step at every corner on the extracted halves; doc/notes/dac-step-tail.md
    * - 34
      - With the top plate floating as in the trials, the I-V loop's gain margin is 5.3 dB to
-       7.5 dB at the five corners and 3.1 dB at ss, 1.62 V, 85 C, low resistors; the phase margin
-       at fs, 1.62 V, 85 C, low resistors is 49.7 deg. The fold equalizer's own loop rings near
+       7.5 dB at the five corners and 3.3 dB at ss, 1.62 V, 85 C, low resistors; the phase margin
+       at fs, 85 C, low resistors is 49.7 deg at 1.62 V and 53.8 deg at 1.98 V. The fold equalizer's own loop rings near
        300 MHz, and iv_loop read the first unity crossing only.
      - high
      - Not mended: three recorded attempts traded the gain margin against the phase margin at
@@ -332,3 +332,26 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
        Transition levels at every corner come with the model's code-density record, which is not
        built yet.
      - dac_linearity at every corner; the model's records (signoff/pending)
+   * - 38
+     - At sf, 1.62 V, -20 C dac_gain_error reads 0.352 LSB with low resistors and 0.130 LSB with
+       high, and 0.137 LSB at fs, 1.98 V, 85 C, low resistors. At the first the reference
+       amplifier's input pair is left 10 mV above its vdsat under vbp, the bias loop's gain falls
+       to 28.5 dB and the feedback node stands 1.25 mV below vref.
+     - medium
+     - Not mended yet; signoff/pending, gain_error_crossing.
+     - bias_loop and dac_linearity at the crossings (doc/crossings.md);
+       doc/notes/bias-input-pair-headroom.md
+   * - 39
+     - At sf and fs, 1.98 V, 85 C, high resistors the lone down step settles in 45.2 ns and
+       45.7 ns against 45 ns, and at fs, 1.62 V, high resistors its residue at the next trial is
+       0.142 LSB (-20 C) and 0.130 LSB (85 C) against 0.1 LSB.
+     - medium
+     - Not mended yet; signoff/pending, step_crossing.
+     - dac_step at the crossings (doc/crossings.md)
+   * - 40
+     - At sf, 1.98 V, -20 C dac_linearity steps gmin 159 and 163 times (high and low
+       resistors) and passes signoff's 30 minutes with 128 of its 256 words written, so the DAC's
+       linearity rows have no figure there.
+     - medium
+     - Not mended yet; signoff/pending, dac_linearity_convergence.
+     - dac_linearity at the crossings (doc/crossings.md)

@@ -175,7 +175,9 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
      - The lock lists the longest rows first, and make test starts both configurations side by
        side; dac_linearity steps gmin only at fast_cold; adc_dc, comparator_decision, bias_startup
        and comparator_noise's operating points use KLU. With the extracted halves a clean-clone run
-       on commit 78838d8 took 26 min 41 s and 195 CPU-minutes (doc/notes/ci-run-time.md).
+       on commit 78838d8 took 26 min 41 s and 195 CPU-minutes; after rows 33 to 36 the run on
+       d5a37c9 took 36 min 25 s and 272 CPU-minutes, open in signoff/pending as ci_time
+       (doc/notes/ci-run-time.md).
      - the timed clean-clone .ci/run in the README
    * - 22
      - autozero_loop and comparator_decision stood an ideal current source, 100 MOhm and 1 pF in
@@ -321,7 +323,8 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
        half moves word 0 by 2 LSB, and 1 mV on the N half's vss moves word 255 by 0.8 LSB.
      - high
      - adc_core's pins vdd_mirror and vss_mirror carry the bias and the halves' sources alone.
-     - dac_rail with 1 Ohm in every strap (project row, 0.25 LSB) at every corner;
+     - dac_rail with 1 Ohm in every strap (project row, 0.25 LSB) at every corner, 0.073 LSB at
+       worst in the CI run on d5a37c9;
        doc/notes/dac-supply-pins.md
    * - 37
      - fast_cold carries the thinnest margins: quiet codes 218 and 253 read one high over

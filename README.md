@@ -44,38 +44,40 @@ cells/adc_core.spice is the analog part; rtl/adc_logic drives its controls and s
 ## Results
 
 Every row of both configurations at every corner is in doc/results.md, written by
-measure/results.py from the values of the clean-clone `.ci/run` of 26 Dec 2026 on commit 78838d8
-(`signoff run` of both configurations). The runs on 0c44f1d and 9a24d25 gave the same values but
-for bias_startup at fast_hot (5.277 us before the bench's solver changed to KLU, 5.287 us since) and
-the rows that 9a24d25 lost at slow_cold (doc/notes/ci-run-time.md). In both configurations the DAC
-halves are extracted from their drawn layout (capacitance only); the bias, I-V converter, sample-and-hold and comparator are
+measure/results.py from the values of the clean-clone `.ci/run` of 26 Dec 2026 on commit d5a37c9
+(`signoff run` of both configurations). In both configurations the DAC halves are extracted from
+their drawn layout (capacitance only); the bias, I-V converter, sample-and-hold and comparator are
 schematics with junction areas and estimated wire loads, and the logic runs in d_cosim. The main
 rows, worst over the five corners:
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
 | adc_dc | at most 1 LSB | 0 LSB at four corners, 1 LSB at fast_cold | fast_cold | extracted DAC |
-| adc_supply_ripple | at most 1 LSB | 0 or 1 LSB | typical, fast_cold | extracted DAC |
+| adc_supply_ripple | at most 1 LSB | 0 or 1 LSB | fast_cold | extracted DAC |
 | adc_first_code (project row) | at most 1 LSB | 0 LSB | every corner | extracted DAC |
-| power | at most 2.4 mW | 1.770 mW | typical | extracted DAC |
-| dac_dnl | at most 0.6 LSB, 20 samples | 0.201 LSB | typical sample 12 | extracted DAC |
+| power | at most 2.4 mW | 1.776 mW | typical | extracted DAC |
+| dac_dnl | at most 0.6 LSB, 20 samples | 0.282 LSB | typical sample 9 | extracted DAC |
 | dac_inl | at most 1 LSB | 0.358 LSB | fast_cold | extracted DAC |
-| dac_settling | at most 45 ns | 34.2 ns | typical | extracted DAC |
-| iv, bias and auto-zero phase margins | at least 55 deg | 61.5, 68.8 and 78.1 deg | fast_hot, fast_cold, slow_cold | extracted DAC |
-| bias_startup | at most 10 us | 6.33 us | slow_cold | extracted DAC |
-| dac_psrr | at least 30 dB | 33.0 dB | slow_cold | extracted DAC |
-| dac_psrr (drawn configuration) | at least 30 dB | 33.0 dB | slow_cold | extracted DAC |
+| dac_settling | at most 45 ns, against the word's DC level | 41.1 ns | slow_hot | extracted DAC |
+| dac_step_residue (project row) | at most 0.1 LSB at the next trial | 0.076 LSB | fast_hot | extracted DAC |
+| iv, bias and auto-zero phase margins | at least 55 deg | 57.0, 69.0 and 78.1 deg | fast_hot, slow_cold, slow_cold | extracted DAC |
+| iv_gain_margin (project row) | at least 10 dB | 5.3 dB, unmet after three recorded attempts | fast_hot | extracted DAC |
+| bias_startup | at most 10 us | 6.51 us | slow_cold | extracted DAC |
+| dac_psrr | at least 30 dB | 32.3 dB | slow_cold | extracted DAC |
+| dac_psrr (drawn configuration) | at least 30 dB | 32.3 dB | slow_cold | extracted DAC |
+| dac_rail (project row) | at most 0.25 LSB with 1 Ohm in each strap | 0.073 LSB | slow_cold | extracted DAC |
 | dac_saturation_margin (project row) | at least 15 mV | 58.6 mV | slow_cold | extracted DAC |
 | dac_gain_error (project row) | at most 0.127 LSB | 0.1267 LSB | fast_cold | extracted DAC |
-| dac_gain_spread_p, _n (project rows) | at most 0.253 LSB, sigma of 20 samples | 0.247 and 0.213 LSB | typical samples | extracted DAC |
-| comparator_decision, _time (project rows) | no error; at most 12 ns | 0 errors; 0.96 ns | slow_cold | extracted DAC |
-| adc_dc over mismatch (`make adc-mismatch`, outside CI) | at most 1 LSB of code error and move | 1 LSB in 10 of 20 samples, 0 in the nominal run | typical samples | extracted DAC |
-| comparator_noise | stretch, no limit | 128.9 uV rms, a .noise estimate with the summing node's noise | slow_hot | extracted DAC |
+| dac_gain_spread_p, _n (project rows) | at most 0.253 LSB, sigma of 20 samples | 0.245 and 0.248 LSB | typical samples | extracted DAC |
+| comparator_decision, _time (project rows) | no error; at most 12 ns | 0 errors; 1.30 ns | slow_cold | extracted DAC |
+| adc_dc over mismatch (`make adc-mismatch`, outside CI) | at most 1 LSB of code error and move | 1 LSB in 11 of 20 samples, 0 in the nominal run | typical samples | extracted DAC |
+| comparator_noise | stretch, no limit | 130.8 uV rms, a .noise estimate with the summing node's noise | slow_hot | extracted DAC |
 | logic rows | no failure or violation, no negative slack | 0 failures, 0 violations, slack 0.179 ns slow and 0.182 ns fast | | RTL, routed sky130hd |
 
-Every row of the specification holds at the five corners on the extracted DAC halves, and the
-converter holds 1 LSB over the 20 mismatch samples of doc/adc_mismatch.md; the model's rows are not
-built yet and are open in signoff/pending.
+Every row of the specification holds at the five corners on the extracted DAC halves but the I-V
+loop's gain margin, which is open in signoff/pending with its attempts; the converter holds 1 LSB
+over the 20 mismatch samples of doc/adc_mismatch.md. The model's rows are not built yet and are
+open in signoff/pending.
 
 ## Tools
 
@@ -194,20 +196,27 @@ at typical in a hand run of iv_loop on the extracted halves); tests/faults/layou
 drops the second via under every cascode's source bar in the layout script and must fail LVS of
 the drawn halves. The circuit fault that moves a model figure waits for the model and is pending.
 
-**Run time.** The clean-clone `.ci/run` of 26 Dec 2026 on commit 78838d8 (empty HOME, both
-configurations side by side, extracted DAC halves in both, every fault) exited 0 in 26 min 41 s of
-wall time and 195 CPU-minutes on eight cores. Its five adc_dc runs took 17.6 to 21.6 minutes each on
-one thread, with KLU, trtol 7 and a 10 ns step limit (doc/notes/adc-dc-simulation-time.md), and
-comparator_decision, bias_startup and comparator_noise's operating points also use KLU
-(doc/notes/ci-run-time.md). The same run on c143e19, before those three benches changed solver,
-took 31 min 18 s and 230 CPU-minutes, and the run is bound by its CPU-minutes, so its wall time
-follows the machine's speed. dac_linearity falls back to gmin stepping only at fast_cold, at 7 words,
-and solves every other point directly.
+**Run time.** The clean-clone `.ci/run` of 26 Dec 2026 on commit d5a37c9 (empty HOME, both
+configurations side by side, extracted DAC halves in both, every fault) exited 0 in 36 min 25 s of
+wall time and 272 CPU-minutes on eight cores, over the 30 minutes aimed at (signoff/pending,
+ci_time). Its five adc_dc runs took 24.6 to 29.4 minutes each on one thread, against 17.6 to 21.6
+before the repairs, with KLU, trtol 7 and a 10 ns step limit (doc/notes/adc-dc-simulation-time.md);
+comparator_decision, bias_startup, dac_step, iv_loop and comparator_noise's operating points also
+use KLU (doc/notes/ci-run-time.md). The run is bound by its CPU-minutes, so its wall time follows
+the machine's speed. dac_linearity falls back to gmin stepping only at fast_cold, 7 times, and
+solves every other point directly.
 
-**Not run or not met.** doc/crossings.md is written by `make crossings` (25 Dec 2026, extracted
-halves): every row held at its ten cases. doc/adc_mismatch.md is written by `make adc-mismatch`
-(25 Dec 2026, extracted halves, 66 minutes on seven cores): every one of the 21 runs held 1 LSB of
-code error and of move. The margin is thin: 10 of the 20 samples read at least one quiet code one
-off, and 21 of those 22 quiet misses read high (253 in 8 samples, 218 in 6, 37 in 4, 2 in 3; code 2
+**Not run or not met.** doc/crossings.md is written by `make crossings` (26 Dec 2026, extracted
+halves, 26 cases in about 65 minutes on eight cores), with sf and fs at both supply ends, both
+temperature ends and both resistor corners. Its misses are open in signoff/pending: iv_gain_margin
+at 19 of the 23 crossings (3.3 dB at worst), the I-V loop's phase margin at fs, 85 C, low resistors
+(49.7 deg at 1.62 V, 53.8 deg at 1.98 V), dac_gain_error at three skewed cases (0.352 LSB at sf,
+1.62 V, -20 C, low resistors, where the reference amplifier's input pair is left 10 mV above its
+vdsat), dac_settling at sf and fs, 1.98 V, 85 C, high resistors (45.2 and 45.7 ns),
+dac_step_residue at fs, 1.62 V, high resistors (0.142 LSB), and dac_linearity at sf, 1.98 V,
+-20 C, which passed signoff's 30 minutes without figures. doc/adc_mismatch.md is written by
+`make adc-mismatch` (26 Dec 2026, extracted halves, 94 minutes on seven cores): every one of the
+21 runs held 1 LSB of code error and of move. Seven of the 20 samples read at least one quiet code one
+off, and 13 of those 14 quiet misses read high (218 in 6 samples, 253 in 5, 2 in 2, 37 in 1; code 2
 read low once). The model bench and its parameter fit are not built. These and every figure that misses are listed
 with their reasons in signoff/pending, which `make test` prints after the sign-off runs.

@@ -36,3 +36,21 @@ The same run gave every other figure of the earlier CI runs exactly, except bias
 ## Fix in use
 
 comparator_decision, bias_startup and the operating points of comparator_noise use KLU. At the CPU-minutes above this saves about 10 of 230.
+
+## After the repairs of the drawn DAC's review
+
+The clean-clone `.ci/run` on commit d5a37c9 (empty HOME, eight cores) exited 0 in 36 min 25 s and 272 CPU-minutes, against 26 min 41 s and 195 CPU-minutes on 78838d8 before the repairs. The minutes a bench, counted as above:
+
+| Bench | Runs | CPU-minutes on d5a37c9 |
+|---|---|---|
+| adc_dc | 5 | 132.0 |
+| dac_linearity | 25 | 59.7 |
+| comparator_decision | 5 | 16.8 |
+| comparator_noise | 5 | 14.0 |
+| bias_startup | 5 | 11.8 |
+| dac_step | 5 | 10.7 |
+| dac_rail | 5 | 4.3 |
+| dac_psrr | 5 | 4.3 |
+| the rest | 24 | 13.0 |
+
+adc_dc's runs take 24.6 to 29.4 minutes each, against 17.6 to 21.6 on 78838d8; the repaired circuit adds the comparator's output buffers and latch-tail reset, the dump level's follower and the filtered cascode lines, and no cause beyond the added nodes has been measured. The run stays over the 30 minutes aimed at and is open in signoff/pending (ci_time).

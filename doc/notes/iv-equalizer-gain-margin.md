@@ -14,7 +14,7 @@ iv_loop now reads the gain margin at every -180 degree crossing of the loop gain
 | sf, 1.62 V, 85 C, low resistors and capacitors | 61.8 | 5.6 | -7.5 |
 | fs, 1.98 V, -20 C, low resistors and capacitors | 69.5 | 5.5 | -7.3 |
 
-The floating top plate sets the fast_hot phase margin (57.0 degrees at words 127 and 128, 62.1 with the plate held). At ss, 1.62 V, 85 C with low resistors and capacitors and the plate floating, a copy of the bench reads 3.1 dB of gain margin and -11.0 dB of return.
+The floating top plate sets the fast_hot phase margin (57.0 degrees at words 127 and 128, 62.1 with the plate held). At ss, 1.62 V, 85 C with low resistors and capacitors and the plate floating, a copy of the bench reads 3.1 dB of gain margin and -11.0 dB of return; `make crossings` on the circuit of 8fac414 (doc/crossings.md, 26 Dec 2026) reads 3.34 dB there.
 
 The fold equalizer's loop sets it. pcascode drives the output cascode's gate, the cascode's source is fold_b, and fold_b drives the equalizer's input: the loop's second pole is fold_b, with the cascode's 1.2 mS against about 0.5 pF (the Miller capacitor, the fold sources' drains and the equalizer's input), so the loop crosses over near its second pole and rings near 300 MHz. Its fold_a input also carries the I-V loop's own signal, which raises the I-V loop's crossover at fs and hot to 115 MHz to 125 MHz at words 127 and 128. Without the equalizer (the cascode gate back on pcascode_replica) the same copies read 15.1 dB to 23.9 dB of gain margin and 58.9 to 70.5 degrees of phase margin (typical and the two crossings above).
 

@@ -199,7 +199,8 @@ the drawn halves. The circuit fault that moves a model figure waits for the mode
 **Run time.** The clean-clone `.ci/run` of 26 Dec 2026 on commit d5a37c9 (empty HOME, both
 configurations side by side, extracted DAC halves in both, every fault) exited 0 in 36 min 25 s of
 wall time and 272 CPU-minutes on eight cores, over the 30 minutes aimed at (signoff/pending,
-ci_time). Its five adc_dc runs took 24.6 to 29.4 minutes each on one thread, against 17.6 to 21.6
+ci_time); the clean-clone run on 1b313ee, which changed only documents, gave the same figures in
+28 min 36 s and 216 CPU-minutes. Its five adc_dc runs took 24.6 to 29.4 minutes each on one thread, against 17.6 to 21.6
 before the repairs, with KLU, trtol 7 and a 10 ns step limit (doc/notes/adc-dc-simulation-time.md);
 comparator_decision, bias_startup, dac_step, iv_loop and comparator_noise's operating points also
 use KLU (doc/notes/ci-run-time.md). The run is bound by its CPU-minutes, so its wall time follows

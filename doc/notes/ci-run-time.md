@@ -53,4 +53,4 @@ The clean-clone `.ci/run` on commit d5a37c9 (empty HOME, eight cores) exited 0 i
 | dac_psrr | 5 | 4.3 |
 | the rest | 24 | 13.0 |
 
-adc_dc's runs take 24.6 to 29.4 minutes each, against 17.6 to 21.6 on 78838d8; the repaired circuit adds the comparator's output buffers and latch-tail reset, the dump level's follower and the filtered cascode lines, and no cause beyond the added nodes has been measured. The run stays over the 30 minutes aimed at and is open in signoff/pending (ci_time).
+adc_dc's runs take 24.6 to 29.4 minutes each, against 17.6 to 21.6 on 78838d8; the repaired circuit adds the comparator's output buffers and latch-tail reset, the dump level's follower and the filtered cascode lines, and no cause beyond the added nodes has been measured. The clean-clone run on 1b313ee, which changed only documents and the pending list's text, gave the same figures in 28 min 36 s and 216 CPU-minutes on the same machine, so the wall time swings by a quarter with the machine's speed. Since the slower run missed the 30 minutes aimed at, the item stays open in signoff/pending (ci_time).

@@ -102,3 +102,29 @@ layout: layout/dac_layout.py $(addprefix cells/,$(addsuffix .spice,$(LAYOUT_CELL
 
 layout-plots: layout
 	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout doc/plots
+
+# datasheet plots and characteristics table
+# It runs in python3 with requirements.txt, since the EDA Python of PYTHON_EXE has no matplotlib.
+RUN ?= the last sign-off run in build/signoff
+
+.PHONY: datasheet
+datasheet: layout-plots
+	python3 -m measure.datasheet $(BUILD)/signoff doc --run "$(RUN)"
+
+# the model's parameter files, one a corner, from the model bench's runs in a sign-off run
+MODEL_CORNERS := typical slow_hot slow_cold fast_cold fast_hot
+
+.PHONY: model-parameters
+model-parameters:
+	mkdir -p model/parameters
+	for corner in $(MODEL_CORNERS); do \
+		file=$(BUILD)/signoff/skasegadc/spec/model/$$corner/model_parameters.txt; \
+		test -s $$file || { echo "model-parameters: $$file is missing" >&2; exit 1; }; \
+		{ head -1 $$file; echo "# copied by make model-parameters from the sign-off run in $(BUILD)/signoff ($(RUN))"; \
+		  tail -n +2 $$file; } > model/parameters/$$corner.txt; \
+	done
+
+# the model's code density and spectra at every corner with a parameter file, outside CI
+.PHONY: model-records
+model-records:
+	python3 -m measure.model_records doc/model_records.md

@@ -81,6 +81,10 @@ foreach first 0 255
   set settle_$first = $&settle
   set residue_$first = $&residue
   set strobe_residue_$first = $&strobe_residue
+  * The rising step goes to the datasheet with the DC level it is judged against.
+  if $first = 0
+    wrdata dac_step_wave.txt v(out) v(out)*0+$final
+  end
   destroy all
 end
 

@@ -7,7 +7,8 @@ now carries, and the bench or test that shows the fix. Rows 1 to 12 come from th
 the plan; rows 13 to 15 from a second reading of it. Rows 16 to 25 come from the review of the first
 cut, its runs at the range's crossings and the drawing of the DAC halves, rows 26 to 30 from the
 rework that followed, and rows 31 and 32 from putting the extracted halves into the converter's
-rows. Where a row's fix is still open, signoff/pending carries it with its figure.
+rows. Rows 41 to 44 come from building the real-number model and its bench. Where a row's fix is
+still open, signoff/pending carries it with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +50,8 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
        was zero by construction.
      - medium
      - The model is built from element runs and compared with a separate 256-point sweep.
-     - model_agreement and a planted circuit fault that moves a model figure (both not built yet,
-       listed in signoff/pending)
+     - model_agreement at every corner; the planted fault layout_centroid_entry, which must fail
+       model_sndr
    * - 6
      - At slow_cold the plain transmission gates S1 and S2 barely conduct from 0.79 V to 1.11 V,
        with time constants of 40 to 400 ns against 14 ns needed.
@@ -332,9 +333,9 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
        code error cannot show what is left.
      - medium
      - Not mended here: after rows 33 and 36 dac_gain_error still reads 0.1267 LSB at fast_cold.
-       Transition levels at every corner come with the model's code-density record, which is not
-       built yet.
-     - dac_linearity at every corner; the model's records (signoff/pending)
+       Transition levels at every corner come with the model's code-density record in
+       doc/model_records.md.
+     - dac_linearity at every corner; doc/model_records.md (make model-records)
    * - 38
      - At sf, 1.62 V, -20 C dac_gain_error reads 0.352 LSB with low resistors and 0.130 LSB with
        high, and 0.137 LSB at fs, 1.98 V, 85 C, low resistors. At the first the reference
@@ -358,3 +359,33 @@ rows. Where a row's fix is still open, signoff/pending carries it with its figur
      - medium
      - Not mended yet; signoff/pending, dac_linearity_convergence.
      - dac_linearity at the crossings (doc/crossings.md)
+   * - 41
+     - The model added the divider legs' shares, each measured with one leg alone on sum, and missed
+       the transistor levels by 0.467 LSB at word 143 at typical: a leg on sum takes a few percent
+       less of the source than its units while the other legs sit on the dump.
+     - medium
+     - The model splits the source by conductance, each leg on sum with its measured weight and on
+       the dump with its drawn units; 0.029 LSB at typical.
+     - model_agreement at every corner; doc/notes/model-divider-share.md
+   * - 42
+     - The model bench's DC sweeps stepped gmin at nearly every point and took minutes, and its first
+       comparator gain, read through the deck's 1 GOhm at 1 kHz, put the noise 9 times high.
+     - low
+     - Sweeps start from nodesets on the loops' 44 fixed nets, the DC decks leave out the sampling
+       switch and comparator, and the gain is read at 1 Hz.
+     - the model bench's run time in CI; doc/notes/model-bench-start.md
+   * - 43
+     - A slip in the I-V converter's feedback string doubled the transresistance, and the model,
+       which takes each half's transresistance from its own element run, still agreed within
+       0.055 LSB and gave 43.1 dB at typical, so the slip could not serve as the model's planted
+       fault.
+     - low
+     - The planted fault is a slip in the DAC's elements, which the model must carry into its SNDR:
+       one entry of the common-centroid table names another source.
+     - the planted fault layout_centroid_entry against model_sndr; doc/notes/model-circuit-fault.md
+   * - 44
+     - Icarus 13 compared the parameter names wrongly in a case statement, so every parameter file
+       failed as naming one parameter twice.
+     - medium
+     - The reader compares names with a chain of if statements.
+     - the model bench in Icarus at every corner; make model-records

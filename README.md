@@ -93,6 +93,7 @@ The project needs these tools, all of which are on the machine kind it is develo
 | Magic, netgen | DRC, extraction and LVS of the drawn halves, run by signoff |
 | sky130A under PDK_ROOT | device models, the sky130_fd_sc_hd cells and their GDS |
 | Python 3 with NumPy and pytest | the measurement code and its tests |
+| matplotlib | the datasheet's plots (`make datasheet`), from PyPI through requirements.txt |
 
 ## Use
 
@@ -114,6 +115,9 @@ signoff/ side by side, then the open items) run with:
 | make layout-plots | renders doc/plots/dac_p_half_layout.png and dac_n_half_layout.png |
 | make crossings | runs each block's shortest benches at the range's crossings (verif/crossings.toml) and writes doc/crossings.md |
 | make adc-mismatch | runs adc_dc at typical over its nominal run and 20 mismatch samples and writes doc/adc_mismatch.md |
+| make model-parameters | copies the model bench's parameter file of each corner from the sign-off run in build/signoff to model/parameters/ |
+| make model-records | runs the model's code-density test and its SNDR over input frequency and amplitude at every corner and writes doc/model_records.md |
+| make datasheet | draws the datasheet's plots into doc/plots/ and writes doc/datasheet_characteristics.rst from the sign-off run in build/signoff |
 
 ## Layout of the project
 
@@ -122,14 +126,14 @@ signoff/ side by side, then the open items) run with:
 | cells/ | one hand-written SPICE subcircuit a block; adc_core.spice joins them and is included by benches |
 | layout/ | dac_layout.py, the klayout.db script that draws both DAC halves, and its plot generator |
 | rtl/ | adc_logic and its parts in SystemVerilog, and the d_cosim wrapper adc_logic_cosim |
-| model/ | the real-number model of the analog part |
-| verif/ | logic_check, logic_reset, dac_patterns (the DAC benches' select patterns from the decoder), and the crossings' corners |
+| model/ | the real-number model: skasegadc.sv (the IP's pins), adc_analog_model.sv, and a parameter file a corner in parameters/ |
+| verif/ | logic_check, logic_reset, dac_patterns (the DAC benches' select patterns from the decoder), the model's sine, ramp and level benches, and the crossings' corners |
 | benches/ | ngspice decks named after the specification's figures, and the adc_dc schedule |
-| measure/ | measurement code (linearity and gain, codes, schedule, flow figures) and the record writers |
+| measure/ | measurement code (linearity and gain, codes, schedule, spectrum, code density, flow figures), the model bench, the record writers and the datasheet's generator |
 | flow/ | the OpenROAD flow configuration, constraints and slack report |
 | signoff/ | both sign-off configurations, the locked limits and the open items |
 | tests/ | unit tests; tests/faults holds the planted faults |
-| doc/ | the design review, a note for each design failure met, the layout plots and the written records |
+| doc/ | the datasheet, the design review, a note for each design failure met, the plots and the written records |
 
 ## Layout
 
@@ -178,6 +182,7 @@ dac_linearity also runs 20 mismatch samples at typical for dac_dnl and the gain 
 | comparator_decision | adc_core in three conversions: 1 LSB either side of levels 127 and 129 with the DAC changing half, and 0.5 LSB against the previous decision after the steps from word 127 to 63 and to 191 | decision_errors, t_decision_ns, each new case's overdrive at the strobe |
 | switch_resistance | on-resistance of S1 and S2 over 0.5 V to 1.3 V after their bootstrap capacitors charge | ron_max_ohm |
 | adc_dc | the whole converter with the logic in d_cosim, input through 1 kOhm, eight quiet conversions (codes 2, 37, 64, 127, 128, 191, 218, 253) and 24 under supply edges | code_error_max_lsb, code_move_max_lsb, first_code_error_lsb, power_mw |
+| model | a command bench (measure/model_bench.py): element runs of the bias, both extracted DAC halves, the I-V converter, sample-and-hold and comparator at the corner write the model's parameter file; the model converts a coherent 1024-point, 31-cycle sine at -0.5 dBFS in Icarus; a separate 256-word transistor sweep through the decoder is compared with the model's 256 levels | sndr_db, enob, sfdr_db, dac_level_error_max_lsb and its word, the comparator's .noise estimate, the settling time constant |
 | logic_check, logic_icarus | all 256 code-centre inputs and both over-range inputs around the model, with the DAC word's sequence and timing | failures, checks |
 | logic_reset | release from unknown state in Icarus | unknown_outputs, early_valid |
 | logic_flow | the stock sky130hd flow of adc_logic, timed at its slow and fast Liberty corners with a 5 % derate | route_violations, slack_slow_ns, slack_fast_ns |

@@ -41,10 +41,21 @@ cells/adc_core.spice is the analog part; rtl/adc_logic drives its controls and s
 | n_out_sel[7:0], n_seg_sel[7:0], n_dump_sel[7:0], n_fine[3:0], n_half_on | input | N half selects from the switch decoder |
 | dout | output | comparator decision, 1 when vin lies above the DAC level |
 
+## Model
+
+model/skasegadc.sv has the IP's pins (vin and vref as real numbers in volts, clk, rst_n, d[7:0],
+valid) and joins rtl/adc_logic with the real-number model of the analog part, so a chip's
+simulation needs one instance. The model adds each half's coarse-source, divider-leg and half-unit
+currents and multiplies them by that half's transresistance, samples vin when auto-zero opens,
+lets the DAC settle with the I-V loop's time constant, and gives the comparator its offset and a
+seeded noise sized from .noise. Its parameters come from a file, one for each corner in
+model/parameters/, written by the model bench from element runs of the transistor blocks at that
+corner. doc/datasheet.rst gives its equations and parameters.
+
 ## Results
 
 Every row of both configurations at every corner is in doc/results.md, written by
-measure/results.py from the values of the clean-clone `.ci/run` of 26 Dec 2026 on commit d5a37c9
+measure/results.py from the values of the clean-clone `.ci/run` of 26 Dec 2026 on commit f227c63
 (`signoff run` of both configurations). In both configurations the DAC halves are extracted from
 their drawn layout (capacitance only); the bias, I-V converter, sample-and-hold and comparator are
 schematics with junction areas and estimated wire loads, and the logic runs in d_cosim. The main
@@ -73,11 +84,17 @@ rows, worst over the five corners:
 | adc_dc over mismatch (`make adc-mismatch`, outside CI) | at most 1 LSB of code error and move | 1 LSB in 11 of 20 samples, 0 in the nominal run | typical samples | extracted DAC |
 | comparator_noise | stretch, no limit | 130.8 uV rms, a .noise estimate with the summing node's noise | slow_hot | extracted DAC |
 | logic rows | no failure or violation, no negative slack | 0 failures, 0 violations, slack 0.179 ns slow and 0.182 ns fast | | RTL, routed sky130hd |
+| model_sndr | at least 39 dB, stretch 44 dB | 48.86 dB (ENOB 7.82) | fast_cold | model, parameters from the extracted DAC |
+| model_agreement | at most 0.5 LSB, stretch 0.25 LSB | 0.032 LSB against a 256-word transistor sweep | slow_cold | model against the extracted DAC |
 
-Every row of the specification holds at the five corners on the extracted DAC halves but the I-V
-loop's gain margin, which is open in signoff/pending with its attempts; the converter holds 1 LSB
-over the 20 mismatch samples of doc/adc_mismatch.md. The model's rows are not built yet and are
-open in signoff/pending.
+Every row of the specification holds at the five corners on the extracted DAC halves, the model's
+rows and both stretch rows of the model among them, but the I-V loop's gain margin, which is open
+in signoff/pending with its attempts; the converter holds 1 LSB over the 20 mismatch samples of
+doc/adc_mismatch.md. doc/datasheet.rst gives every row's least, typical and greatest figure with
+its source, and doc/model_records.md the model's code density and SNDR over input frequency and
+amplitude at each corner (`make model-records`, from the parameter files of the same CI run): no
+missing code, DNL within 0.16 LSB and best-fit INL within 0.35 LSB, and transitions within
+0.53 LSB of their ideal levels, the worst at code 137 at fast_cold.
 
 ## Tools
 
@@ -193,24 +210,27 @@ thresholds, in both polarities; code_move_max_lsb is the worst move against the 
 quiet code. The bench starts with the sampling switches' bootstrap capacitors empty, and the
 first valid code after reset is judged in the project's row adc_first_code.
 
-Three faults are planted by `signoff run` in a copy of the project, and the CI run above caught all
-three: tests/faults/dac_word_is_trial.patch drives the DAC with the trial word instead of the trial
+Four faults are planted by `signoff run` in a copy of the project, and the CI run above caught all
+four: tests/faults/dac_word_is_trial.patch drives the DAC with the trial word instead of the trial
 minus one and must fail logic_bench; tests/faults/iv_feedback_capacitor_missing.patch removes the
 capacitor across the I-V converter's feedback resistor and must fail iv_amp_phase_margin (27.2 deg
 at typical in a hand run of iv_loop on the extracted halves); tests/faults/layout_dropped_via.patch
 drops the second via under every cascode's source bar in the layout script and must fail LVS of
-the drawn halves. The circuit fault that moves a model figure waits for the model and is pending.
+the drawn halves; tests/faults/layout_centroid_entry.patch names source 6 where source 0 belongs
+in one entry of the coarse sources' common-centroid table, which the element runs measure as
+drawn, and must fail model_sndr (30.8 to 30.9 dB at the five corners in the CI run above;
+doc/notes/model-circuit-fault.md).
 
-**Run time.** The clean-clone `.ci/run` of 26 Dec 2026 on commit d5a37c9 (empty HOME, both
-configurations side by side, extracted DAC halves in both, every fault) exited 0 in 36 min 25 s of
-wall time and 272 CPU-minutes on eight cores, over the 30 minutes aimed at (signoff/pending,
-ci_time); the clean-clone run on 1b313ee, which changed only documents, gave the same figures in
-28 min 36 s and 216 CPU-minutes. Its five adc_dc runs took 24.6 to 29.4 minutes each on one thread, against 17.6 to 21.6
-before the repairs, with KLU, trtol 7 and a 10 ns step limit (doc/notes/adc-dc-simulation-time.md);
-comparator_decision, bias_startup, dac_step, iv_loop and comparator_noise's operating points also
-use KLU (doc/notes/ci-run-time.md). The run is bound by its CPU-minutes, so its wall time follows
-the machine's speed. dac_linearity falls back to gmin stepping only at fast_cold, 7 times, and
-solves every other point directly.
+**Run time.** The clean-clone `.ci/run` of 26 Dec 2026 on commit f227c63 (empty HOME, both
+configurations side by side, extracted DAC halves in both, every fault) exited 0 in 43 min 42 s of
+wall time and 279 CPU-minutes on eight cores, over the 30 minutes aimed at (signoff/pending,
+ci_time). Its five adc_dc runs took 19.9 to 25.2 minutes each on one thread, with KLU, trtol 7 and
+a 10 ns step limit (doc/notes/adc-dc-simulation-time.md); comparator_decision, bias_startup,
+dac_step, iv_loop and comparator_noise's operating points also use KLU
+(doc/notes/ci-run-time.md). The model bench took 3.7 to 6.1 minutes a corner, most of it in its
+256-word transistor sweep, and its planted fault ran five more model benches after every row, two
+at a time, which took the last 10 minutes of the run. dac_linearity falls back to gmin stepping
+only at fast_cold, 7 times, and solves every other point directly.
 
 **Not run or not met.** doc/crossings.md is written by `make crossings` (26 Dec 2026, extracted
 halves, 26 cases in about 65 minutes on eight cores), with sf and fs at both supply ends, both
@@ -224,5 +244,5 @@ dac_step_residue at fs, 1.62 V, high resistors (0.142 LSB), and dac_linearity at
 `make adc-mismatch` (26 Dec 2026, extracted halves, 94 minutes on seven cores): every one of the
 21 runs held 1 LSB of code error and of move. Seven of the 20 samples read at least one quiet code one
 off, and 13 of those 14 quiet misses read high (218 in 6 samples, 253 in 5, 2 in 2, 37 in 1; code 2
-read low once). The model bench and its parameter fit are not built. These and every figure that misses are listed
-with their reasons in signoff/pending, which `make test` prints after the sign-off runs.
+read low once). These and every figure that misses are listed with their reasons in signoff/pending, which `make
+test` prints after the sign-off runs.

@@ -54,3 +54,21 @@ The clean-clone `.ci/run` on commit d5a37c9 (empty HOME, eight cores) exited 0 i
 | the rest | 24 | 13.0 |
 
 adc_dc's runs take 24.6 to 29.4 minutes each, against 17.6 to 21.6 on 78838d8; the repaired circuit adds the comparator's output buffers and latch-tail reset, the dump level's follower and the filtered cascode lines, and no cause beyond the added nodes has been measured. The clean-clone run on 1b313ee, which changed only documents and the pending list's text, gave the same figures in 28 min 36 s and 216 CPU-minutes on the same machine, so the wall time swings by a quarter with the machine's speed. Since the slower run missed the 30 minutes aimed at, the item stays open in signoff/pending (ci_time).
+
+## With the model bench
+
+The clean-clone `.ci/run` on commit f227c63 (empty HOME, eight cores), the first with the model bench and its planted fault, exited 0 in 43 min 42 s and 279 CPU-minutes. Counted as above:
+
+| Bench | Runs | CPU-minutes on f227c63 |
+|---|---|---|
+| adc_dc | 5 | 108.9 |
+| dac_linearity | 25 | 49.5 |
+| model | 5 | 23.0 |
+| model, planted fault layout_centroid_entry | 5 | 19.6 |
+| comparator_decision | 5 | 16.1 |
+| comparator_noise | 5 | 13.5 |
+| bias_startup | 5 | 12.8 |
+| dac_step | 5 | 10.4 |
+| the rest | 33 | 26.6 |
+
+Every row had finished 33.2 minutes into the run. The faults followed, and signoff ran the five model benches of the model's fault two at a time: 3.0 to 6.0 minutes each, from minute 33.3 to 43.3. The model bench spends most of its time in its 256-word transistor sweep (2 min 25 s at typical, 4 min 21 s at fast_cold, which steps gmin 7 times as dac_linearity does); KLU for that sweep stepped gmin 16 times within its first 2.7 minutes at slow_cold and was dropped.

@@ -1,6 +1,6 @@
 # The converter model's long records
 
-Written by `make model-records` (measure/model_records.py) from the tree at commit f227c63 with local changes, started 2026-12-26 11:12 UTC, finished in 45 s. Every figure comes from the real-number model of the converter (model/skasegadc.sv: rtl/adc_logic.sv around model/adc_analog_model.sv) in Icarus Verilog, with each corner's parameters from element runs of the transistor blocks at that corner (measure/model_bench.py); no transistor simulation runs here. The table gives each parameter file as it was read, and its first line says what wrote it. The comparator noise of every run starts from seed 1, the Seed default of model/skasegadc.sv. Each run has 300 s; the longest took 13 s.
+Written by `make model-records` (measure/model_records.py) from the tree at commit 352fb89, started 2026-12-26 11:14 UTC, finished in 62 s. Every figure comes from the real-number model of the converter (model/skasegadc.sv: rtl/adc_logic.sv around model/adc_analog_model.sv) in Icarus Verilog, with each corner's parameters from element runs of the transistor blocks at that corner (measure/model_bench.py); no transistor simulation runs here. The table gives each parameter file as it was read, and its first line says what wrote it. The comparator noise of every run starts from seed 1, the Seed default of model/skasegadc.sv. Each run has 300 s; the longest took 21 s.
 
 | Corner | Parameter file | SHA-256, first 12 digits | First line |
 |---|---|---|---|

@@ -224,7 +224,8 @@ doc/notes/model-circuit-fault.md).
 **Run time.** The clean-clone `.ci/run` of 26 Dec 2026 on commit f227c63 (empty HOME, both
 configurations side by side, extracted DAC halves in both, every fault) exited 0 in 43 min 42 s of
 wall time and 279 CPU-minutes on eight cores, over the 30 minutes aimed at (signoff/pending,
-ci_time). Its five adc_dc runs took 19.9 to 25.2 minutes each on one thread, with KLU, trtol 7 and
+ci_time); the clean-clone run on 243ae54, which changed only documents, the model's parameter
+files and its records, gave the same figures and outcomes in 47 min 1 s and 294 CPU-minutes. Its five adc_dc runs took 19.9 to 25.2 minutes each on one thread, with KLU, trtol 7 and
 a 10 ns step limit (doc/notes/adc-dc-simulation-time.md); comparator_decision, bias_startup,
 dac_step, iv_loop and comparator_noise's operating points also use KLU
 (doc/notes/ci-run-time.md). The model bench took 3.7 to 6.1 minutes a corner, most of it in its
@@ -244,5 +245,5 @@ dac_step_residue at fs, 1.62 V, high resistors (0.142 LSB), and dac_linearity at
 `make adc-mismatch` (26 Dec 2026, extracted halves, 94 minutes on seven cores): every one of the
 21 runs held 1 LSB of code error and of move. Seven of the 20 samples read at least one quiet code one
 off, and 13 of those 14 quiet misses read high (218 in 6 samples, 253 in 5, 2 in 2, 37 in 1; code 2
-read low once). These and every figure that misses are listed with their reasons in signoff/pending, which `make
-test` prints after the sign-off runs.
+read low once). These and every figure that misses are listed with their reasons in
+signoff/pending, which `make test` prints after the sign-off runs.

@@ -1,21 +1,23 @@
 import os
 import re
 import subprocess
-import sys
 
 import numpy
 
 from measure.common import MeasureError, print_figure, read_columns, run_command
+from measure.linearity import IDEAL_LSB as LSB
+from measure.linearity import VREF
+from measure.linearity import read_levels as read_sweep_levels
+from measure.model_records import compile_bench, first_failure_line
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LSB = 0.9 / 288
 SOURCES = 8
 LEGS = 4
 POINTS = 1024
 CYCLES = 31
 AMPLITUDE_DBFS = -0.5
 NGSPICE_MINUTES = 20
-MODEL_MINUTES = 5
+MODEL_SECONDS = 300
 
 # Each element configuration sets every select line of both halves. A half that is not
 # being measured idles as the decoder leaves it: source 0 on its divider, the rest dumped.
@@ -82,7 +84,7 @@ def select_lines(halves):
 def element_include(configurations):
     """Select lines as steps of v(element), changing at half-integer values."""
     table = {}
-    for number, (_, halves) in enumerate(configurations):
+    for _, halves in configurations:
         for line, level in select_lines(halves):
             table.setdefault(line, []).append(level)
     text = ["* element configurations for benches/model_elements.sp, written by measure/model_bench.py"]
@@ -151,8 +153,8 @@ def element_parameters(rows, configurations):
     if len(rows) != len(configurations):
         raise MeasureError(f"{len(rows)} element points, wanted {len(configurations)}")
     points = {name: row for (name, _), row in zip(configurations, rows)}
-    idle_out, idle_p, idle_n = points["idle"]
-    parameters = {"idle_out": idle_out}
+    idle_out = points["idle"][0]
+    parameters = {"iv_offset": idle_out - VREF}
     for half, column, sign in (("p", 1, -1.0), ("n", 2, 1.0)):
         idle = points["idle"][column]
         sources = [points[f"{half}_source{k}"][column] - idle for k in range(SOURCES)]
@@ -181,7 +183,7 @@ def element_parameters(rows, configurations):
 
 
 PARAMETER_UNITS = {
-    "idle_out": "V, output with both halves idle",
+    "iv_offset": "V, output with both halves idle, less vref",
     "transresistance": "Ohm, output volts per amp on sum",
     "source": "A, coarse source on sum",
     "leg": "divider units of the leg on sum; on the dump it weighs its drawn units",
@@ -275,36 +277,21 @@ def simulate(folder, header, netlist, vdd):
     if not bandwidth > 0:
         raise MeasureError("the I-V loop's closed-loop bandwidth is not a frequency")
     parameters["settle_tau"] = 1.0 / (2.0 * numpy.pi * bandwidth)
-    levels = [row[1] for row in read_columns(os.path.join(folder, "transistor_levels.txt"), 2)]
-    if len(levels) != 256:
-        raise MeasureError(f"transistor_levels.txt: {len(levels)} levels, wanted 256")
+    levels = read_sweep_levels(os.path.join(folder, "transistor_levels.txt"))
     return parameters, numpy.array(levels)
-
-
-
-MODEL_SOURCES = ["model/adc_analog_model.sv", "rtl/switch_decoder.sv", "rtl/sar_register.sv",
-                 "rtl/adc_control.sv", "rtl/adc_logic.sv", "model/skasegadc.sv"]
 
 
 def run_model(folder, top, bench, plusargs):
     """Compiles a bench around the model with Icarus and runs it in the folder."""
-    program = os.path.join(folder, f"{top}.vvp")
-    sources = [os.path.join(ROOT, path) for path in [bench] + MODEL_SOURCES]
+    program = compile_bench(top, bench, folder, MODEL_SECONDS)
     log = os.path.join(folder, f"{top}.log")
     try:
         with open(log, "w") as output:
-            compiled = subprocess.run(["iverilog", "-g2012", "-o", program, "-s", top] + sources,
-                                      stdout=output, stderr=subprocess.STDOUT, timeout=60 * MODEL_MINUTES)
-            if compiled.returncode != 0:
-                raise MeasureError(f"iverilog could not compile {bench}, see {log}")
             ran = subprocess.run(["vvp", "-n", program] + [f"+{key}={value}" for key, value in plusargs.items()],
-                                 cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                 timeout=60 * MODEL_MINUTES)
+                                 cwd=folder, stdout=output, stderr=subprocess.STDOUT, timeout=MODEL_SECONDS)
     except subprocess.TimeoutExpired:
-        raise MeasureError(f"{top} ran over {MODEL_MINUTES} minutes")
-    with open(log) as handle:
-        text = handle.read()
-    if ran.returncode != 0 or re.search(r"FATAL|fatal|ERROR", text):
+        raise MeasureError(f"{top} ran over {MODEL_SECONDS} s")
+    if ran.returncode != 0 or first_failure_line(log):
         raise MeasureError(f"{top} failed, see {log}")
 
 
@@ -342,7 +329,6 @@ def main(arguments):
             raise MeasureError(f"{path}: no such file")
 
     parameters, transistor = simulate(folder, header, netlist, float(vdd))
-    parameters["iv_offset"] = parameters.pop("idle_out") - 0.9
     path = os.path.join(folder, "model_parameters.txt")
     write_parameters(path, parameters, corner)
 

@@ -225,7 +225,9 @@ doc/notes/model-circuit-fault.md).
 configurations side by side, extracted DAC halves in both, every fault) exited 0 in 43 min 42 s of
 wall time and 279 CPU-minutes on eight cores, over the 30 minutes aimed at (signoff/pending,
 ci_time); the clean-clone run on 243ae54, which changed only documents, the model's parameter
-files and its records, gave the same figures and outcomes in 47 min 1 s and 294 CPU-minutes. Its five adc_dc runs took 19.9 to 25.2 minutes each on one thread, with KLU, trtol 7 and
+files and its records, gave the same figures and outcomes in 47 min 1 s and 294 CPU-minutes, and
+the run on db1ab2b, which moved the model bench onto the records' compile step and linearity's
+level reader, in 48 min 26 s and 306 CPU-minutes. Its five adc_dc runs took 19.9 to 25.2 minutes each on one thread, with KLU, trtol 7 and
 a 10 ns step limit (doc/notes/adc-dc-simulation-time.md); comparator_decision, bias_startup,
 dac_step, iv_loop and comparator_noise's operating points also use KLU
 (doc/notes/ci-run-time.md). The model bench took 3.7 to 6.1 minutes a corner, most of it in its

@@ -73,4 +73,4 @@ The clean-clone `.ci/run` on commit f227c63 (empty HOME, eight cores), the first
 
 Every row had finished 33.2 minutes into the run. The faults followed, and signoff ran the five model benches of the model's fault two at a time: 3.0 to 6.0 minutes each, from minute 33.3 to 43.3. The model bench spends most of its time in its 256-word transistor sweep (2 min 25 s at typical, 4 min 21 s at fast_cold, which steps gmin 7 times as dac_linearity does); KLU for that sweep stepped gmin 16 times within its first 2.7 minutes at slow_cold and was dropped.
 
-A second clean-clone run on commit 243ae54, which changed only documents, the model's parameter files and its records, gave the same figures and outcomes in 47 min 1 s and 294 CPU-minutes on the same machine.
+A second clean-clone run on commit 243ae54, which changed only documents, the model's parameter files and its records, gave the same figures and outcomes in 47 min 1 s and 294 CPU-minutes on the same machine. A third, on db1ab2b (the model bench's compile step and level reader shared with the records and dac_linearity), gave them in 48 min 26 s and 306 CPU-minutes.

@@ -253,8 +253,9 @@ from a sign-off run by ``make model-parameters``. Without a file the model is id
      - 1 / (2 pi f) at the -3 dB frequency of the transresistance from a test current on sum,
        with the sampling capacitor and comparator on the loop
 
-The model bench compares the model's 256 levels with a separate 256-word transistor sweep through
-the switch decoder (model_agreement) and converts a coherent sine (model_sndr). ``make
+The model bench converts a coherent sine (model_sndr), and the bench model_levels compares the
+model's 256 levels with a separate 256-word transistor sweep through the switch decoder
+(model_agreement); each makes its own parameter file from its own element runs. ``make
 model-records`` runs the model's code-density test and its SNDR over input frequency and amplitude
 at every corner into doc/model_records.md.
 

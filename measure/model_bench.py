@@ -251,13 +251,17 @@ def comparator_offset(top_zeroed, output_zeroed, gain):
     return -output_zeroed / gain
 
 
-def simulate(folder, header, netlist, vdd):
+DECKS = ("model_operating_point", "model_elements", "model_comparator")
+
+
+def simulate(folder, header, netlist, vdd, decks=DECKS):
+    """The model's parameters from element runs at the corner; the decks' logs by name."""
     configurations = element_configurations()
     with open(os.path.join(folder, "elements.inc"), "w") as handle:
         handle.write(element_include(configurations))
     substitutions = {"last_element": len(configurations) - 1, "supply": vdd}
     logs = {}
-    for name in ("model_operating_point", "model_elements", "model_words", "model_comparator"):
+    for name in decks:
         deck = os.path.join(folder, f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(deck_text(os.path.join(ROOT, "benches", f"{name}.sp"), header, netlist,
@@ -277,8 +281,7 @@ def simulate(folder, header, netlist, vdd):
     if not bandwidth > 0:
         raise MeasureError("the I-V loop's closed-loop bandwidth is not a frequency")
     parameters["settle_tau"] = 1.0 / (2.0 * numpy.pi * bandwidth)
-    levels = read_sweep_levels(os.path.join(folder, "transistor_levels.txt"))
-    return parameters, numpy.array(levels)
+    return parameters
 
 
 def run_model(folder, top, bench, plusargs):
@@ -314,9 +317,40 @@ def level_error(model, transistor):
     return float(error.max()), int(error.argmax())
 
 
-def main(arguments):
+def sine(folder, path, parameters):
     from measure.spectrum import analyse, read_codes
 
+    run_model(folder, "model_sine", "verif/model_sine.sv",
+              {"model_parameters": path, "codes": "model_codes.txt", "points": POINTS,
+               "cycles": CYCLES, "amplitude_dbfs": AMPLITUDE_DBFS})
+    result = analyse(read_codes(os.path.join(folder, "model_codes.txt"), POINTS), CYCLES)
+    print("model: a real-number model with parameters from element runs at this corner")
+    print_figure("sndr_db", result["sndr_db"])
+    print_figure("enob", result["enob"])
+    print_figure("sfdr_db", result["sfdr_db"])
+    print_figure("comparator_noise_uv_rms", parameters["comparator_noise"] * 1e6)
+    print_figure("settle_tau_ns", parameters["settle_tau"] * 1e9)
+
+
+def levels(folder, path, parameters):
+    transistor = read_sweep_levels(os.path.join(folder, "transistor_levels.txt"))
+    run_model(folder, "model_levels", "verif/model_levels.sv",
+              {"model_parameters": path, "levels": "model_levels.txt"})
+    error, word = level_error(read_levels(os.path.join(folder, "model_levels.txt")), transistor)
+    print("model_levels: the model's 256 levels against a separate 256-word transistor sweep")
+    print_figure("dac_level_error_max_lsb", error)
+    print_figure("dac_level_error_word", word)
+
+
+# The sine and the level sweep are separate benches, so that a fault aimed at the SNDR reruns
+# the short one. Each makes its own parameter file from its own element runs.
+RECORDS = {"sine": (sine, DECKS), "levels": (levels, DECKS + ("model_words",))}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in RECORDS:
+        raise MeasureError(f"usage: python3 -m measure.model_bench {'|'.join(RECORDS)}")
+    record, decks = RECORDS[arguments[0]]
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -328,27 +362,10 @@ def main(arguments):
         if not os.path.isfile(path):
             raise MeasureError(f"{path}: no such file")
 
-    parameters, transistor = simulate(folder, header, netlist, float(vdd))
+    parameters = simulate(folder, header, netlist, float(vdd), decks)
     path = os.path.join(folder, "model_parameters.txt")
     write_parameters(path, parameters, corner)
-
-    run_model(folder, "model_sine", "verif/model_sine.sv",
-              {"model_parameters": path, "codes": "model_codes.txt", "points": POINTS,
-               "cycles": CYCLES, "amplitude_dbfs": AMPLITUDE_DBFS})
-    result = analyse(read_codes(os.path.join(folder, "model_codes.txt"), POINTS), CYCLES)
-
-    run_model(folder, "model_levels", "verif/model_levels.sv",
-              {"model_parameters": path, "levels": "model_levels.txt"})
-    error, word = level_error(read_levels(os.path.join(folder, "model_levels.txt")), transistor)
-
-    print("model: a real-number model with parameters from element runs at this corner")
-    print_figure("sndr_db", result["sndr_db"])
-    print_figure("enob", result["enob"])
-    print_figure("sfdr_db", result["sfdr_db"])
-    print_figure("dac_level_error_max_lsb", error)
-    print_figure("dac_level_error_word", word)
-    print_figure("comparator_noise_uv_rms", parameters["comparator_noise"] * 1e6)
-    print_figure("settle_tau_ns", parameters["settle_tau"] * 1e9)
+    record(folder, path, parameters)
 
 
 if __name__ == "__main__":

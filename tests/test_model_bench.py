@@ -140,3 +140,10 @@ def test_nodesets_take_the_loops_and_fail_without_a_file(tmp_path):
     path.write_text("xbias.tail = garbled\n")
     with pytest.raises(MeasureError):
         nodesets(str(path))
+
+
+def test_the_bench_must_be_told_which_record_to_make():
+    from measure.model_bench import main
+    for arguments in ([], ["sndr"], ["sine", "levels"]):
+        with pytest.raises(MeasureError, match="usage"):
+            main(arguments)

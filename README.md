@@ -85,7 +85,7 @@ rows, worst over the five corners:
 | comparator_noise | stretch, no limit | 130.8 uV rms, a .noise estimate with the summing node's noise | slow_hot | extracted DAC |
 | logic rows | no failure or violation, no negative slack | 0 failures, 0 violations, slack 0.179 ns slow and 0.182 ns fast | | RTL, routed sky130hd |
 | model_sndr | at least 39 dB, stretch 44 dB | 48.86 dB (ENOB 7.82) | fast_cold | model, parameters from the extracted DAC |
-| model_agreement | at most 0.5 LSB, stretch 0.25 LSB | 0.032 LSB against a 256-word transistor sweep | slow_cold | model against the extracted DAC |
+| model_agreement | at most 0.25 LSB | 0.032 LSB against a 256-word transistor sweep | slow_cold | model against the extracted DAC |
 
 Every row of the specification holds at the five corners on the extracted DAC halves, the model's
 rows and both stretch rows of the model among them, but the I-V loop's gain margin, which is open
@@ -199,7 +199,8 @@ dac_linearity also runs 20 mismatch samples at typical for dac_dnl and the gain 
 | comparator_decision | adc_core in three conversions: 1 LSB either side of levels 127 and 129 with the DAC changing half, and 0.5 LSB against the previous decision after the steps from word 127 to 63 and to 191 | decision_errors, t_decision_ns, each new case's overdrive at the strobe |
 | switch_resistance | on-resistance of S1 and S2 over 0.5 V to 1.3 V after their bootstrap capacitors charge | ron_max_ohm |
 | adc_dc | the whole converter with the logic in d_cosim, input through 1 kOhm, eight quiet conversions (codes 2, 37, 64, 127, 128, 191, 218, 253) and 24 under supply edges | code_error_max_lsb, code_move_max_lsb, first_code_error_lsb, power_mw |
-| model | a command bench (measure/model_bench.py): element runs of the bias, both extracted DAC halves, the I-V converter, sample-and-hold and comparator at the corner write the model's parameter file; the model converts a coherent 1024-point, 31-cycle sine at -0.5 dBFS in Icarus; a separate 256-word transistor sweep through the decoder is compared with the model's 256 levels | sndr_db, enob, sfdr_db, dac_level_error_max_lsb and its word, the comparator's .noise estimate, the settling time constant |
+| model | a command bench (measure/model_bench.py): element runs of the bias, both extracted DAC halves, the I-V converter, sample-and-hold and comparator at the corner write the model's parameter file, and the model converts a coherent 1024-point, 31-cycle sine at -0.5 dBFS in Icarus | sndr_db, enob, sfdr_db, the comparator's .noise estimate, the settling time constant |
+| model_levels | the same element runs, then a separate 256-word transistor sweep through the decoder compared with the model's 256 levels | dac_level_error_max_lsb and its word |
 | logic_check, logic_icarus | all 256 code-centre inputs and both over-range inputs around the model, with the DAC word's sequence and timing | failures, checks |
 | logic_reset | release from unknown state in Icarus | unknown_outputs, early_valid |
 | logic_flow | the stock sky130hd flow of adc_logic, timed at its slow and fast Liberty corners with a 5 % derate | route_violations, slack_slow_ns, slack_fast_ns |

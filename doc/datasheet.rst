@@ -66,7 +66,8 @@ Pins
      - 32 MHz conversion clock, 32 cycles a conversion
    * - rst_n
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low; hold it low for at least 80 clk cycles (2.5 us), and after
+       power-up until the bias has started (the bias start-up row), before the first conversion
    * - d[7:0]
      - output
      - result, held from one valid pulse to the next
@@ -149,8 +150,10 @@ az and the strobe change on the falling edge, half a cycle clear of the DAC's st
    * - 0 of the next conversion
      - d loads the result and valid is high for one cycle
 
-The first valid after reset comes at the end of the first whole conversion. A result is ready one
-conversion after its sample, and samples follow each other every 1 us.
+The first valid after reset comes at the end of the first whole conversion. Its code is within the
+specification only after rst_n was held low for at least 80 cycles; after a shorter reset the first
+conversion can read codes more than 1 LSB off. A result is ready one conversion after its sample,
+and samples follow each other every 1 us.
 
 Electrical characteristics
 --------------------------

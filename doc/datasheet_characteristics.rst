@@ -319,7 +319,7 @@
      - Ohm
      - schematic
      - clean-clone CI run of 26 Dec 2026 on f227c63
-   * - first valid code after reset, code 2, from empty bootstrap capacitors
+   * - first valid code after an 80-cycle reset, code 2, from empty bootstrap capacitors
      - 0
      - 0
      - 0

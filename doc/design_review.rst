@@ -7,8 +7,8 @@ now carries, and the bench or test that shows the fix. Rows 1 to 12 come from th
 the plan; rows 13 to 15 from a second reading of it. Rows 16 to 25 come from the review of the first
 cut, its runs at the range's crossings and the drawing of the DAC halves, rows 26 to 30 from the
 rework that followed, and rows 31 and 32 from putting the extracted halves into the converter's
-rows. Rows 41 to 44 come from building the real-number model and its bench. Where a row's fix is
-still open, signoff/pending carries it with its figure.
+rows. Rows 41 to 44 come from building the real-number model and its bench, and row 45 from the
+datasheet's reset. Where a row's fix is still open, signoff/pending carries it with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -389,3 +389,9 @@ still open, signoff/pending carries it with its figure.
      - medium
      - The reader compares names with a chain of if statements.
      - the model bench in Icarus at every corner; make model-records
+   * - 45
+     - After an 8 ns reset the first legal select word kicked the bias lines, and a conversion
+       21 ns later read two codes off.
+     - low
+     - The datasheet asks for 80 cycles of reset.
+     - adc_dc's 80-cycle reset before adc_first_code

@@ -65,7 +65,7 @@ rows, worst over the five corners:
 |---|---|---|---|---|
 | adc_dc | at most 1 LSB | 0 LSB at four corners, 1 LSB at fast_cold | fast_cold | extracted DAC |
 | adc_supply_ripple | at most 1 LSB | 0 or 1 LSB | fast_cold | extracted DAC |
-| adc_first_code (project row) | at most 1 LSB | 0 LSB | every corner | extracted DAC |
+| adc_first_code (project row) | at most 1 LSB, after the 80-cycle (2.5 us) reset that adc_dc applies | 0 LSB | every corner | extracted DAC |
 | power | at most 2.4 mW | 1.776 mW | typical | extracted DAC |
 | dac_dnl | at most 0.6 LSB, 20 samples | 0.282 LSB | typical sample 9 | extracted DAC |
 | dac_inl | at most 1 LSB | 0.358 LSB | fast_cold | extracted DAC |

@@ -267,5 +267,6 @@ Open items
 
 What the design does not meet yet stands in signoff/pending with its figure and reason, and is
 printed by every CI run. At this release the I-V loop's gain margin misses its project row at
-every corner (unmet after three recorded attempts), and doc/crossings.md lists the misses at the
-skewed crossings of the ranges.
+every corner, and a full-scale step settles in 45.33 ns against 45 ns at slow process, 1.98 V and
+85 C with high resistors (both unmet after three recorded attempts); doc/crossings.md lists the
+misses at the skewed crossings of the ranges.

@@ -7,8 +7,9 @@ now carries, and the bench or test that shows the fix. Rows 1 to 12 come from th
 the plan; rows 13 to 15 from a second reading of it. Rows 16 to 25 come from the review of the first
 cut, its runs at the range's crossings and the drawing of the DAC halves, rows 26 to 30 from the
 rework that followed, and rows 31 and 32 from putting the extracted halves into the converter's
-rows. Rows 41 to 44 come from building the real-number model and its bench, and row 45 from the
-datasheet's reset. Where a row's fix is still open, signoff/pending carries it with its figure.
+rows. Rows 41 to 44 come from building the real-number model and its bench, row 45 from the
+datasheet's reset, and row 46 from a crossing of the ranges. Where a row's fix is still open,
+signoff/pending carries it with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -395,3 +396,9 @@ datasheet's reset. Where a row's fix is still open, signoff/pending carries it w
      - low
      - The datasheet asks for 80 cycles of reset.
      - adc_dc's 80-cycle reset before adc_first_code
+   * - 46
+     - At ss, 1.98 V, 85 C the P segment node's slow recovery left the down step at 45.33 ns.
+     - low
+     - Open. Shorter divider gates settle it in 29 ns, but the relaid half misses
+       dac_gain_spread_p.
+     - dac_settling_slow_hot_high_supply; doc/notes/dac-segment-recovery.md

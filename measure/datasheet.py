@@ -176,6 +176,9 @@ def netlist_source(configuration_name, configuration, row):
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return "real-number model"
+    if bench == "model_levels":
+        drawn = set(configuration["drawn"]) & set(HALVES)
+        return "real-number model against a transistor sweep" + (", DAC halves extracted" if drawn else "")
     if row["name"].startswith("logic_"):
         return "logic flow, routed sky130_fd_sc_hd" if bench == "logic_flow" else "logic simulation"
     benches = {entry["name"]: entry for entry in configuration["data"].get("bench", [])}

@@ -91,6 +91,8 @@ def test_each_row_says_what_its_figure_comes_from():
     assert source("sampling_switch_resistance", "switch_resistance.ron_max_ohm") == "schematic"
     assert source("comparator_noise", "comparator_noise.noise_uv_rms").endswith("estimate from .noise")
     assert source("model_sndr", "model.sndr_db") == "real-number model"
+    assert source("model_agreement", "model_levels.dac_level_error_max_lsb") == \
+        "real-number model against a transistor sweep, DAC halves extracted"
     assert source("logic_bench", "logic_check.failures") == "logic simulation"
     with pytest.raises(MeasureError):
         source("gain", "missing_bench.gain_db")

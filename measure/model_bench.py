@@ -255,7 +255,7 @@ DECKS = ("model_operating_point", "model_elements", "model_comparator")
 
 
 def simulate(folder, header, netlist, vdd, decks=DECKS):
-    """The model's parameters from element runs at the corner; the decks' logs by name."""
+    """The model's parameters from element runs at the corner."""
     configurations = element_configurations()
     with open(os.path.join(folder, "elements.inc"), "w") as handle:
         handle.write(element_include(configurations))

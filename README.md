@@ -70,6 +70,7 @@ rows, worst over the five corners:
 | dac_dnl | at most 0.6 LSB, 20 samples | 0.282 LSB | typical sample 9 | extracted DAC |
 | dac_inl | at most 1 LSB | 0.358 LSB | fast_cold | extracted DAC |
 | dac_settling | at most 45 ns, against the word's DC level | 41.1 ns | slow_hot | extracted DAC |
+| dac_settling_slow_hot_high_supply (project row) | at most 45 ns at ss, 1.98 V, 85 C, high resistors and capacitors | 45.33 ns, unmet after three recorded attempts | that case | extracted DAC |
 | dac_step_residue (project row) | at most 0.1 LSB at the next trial | 0.076 LSB | fast_hot | extracted DAC |
 | iv, bias and auto-zero phase margins | at least 55 deg | 57.0, 69.0 and 78.1 deg | fast_hot, slow_cold, slow_cold | extracted DAC |
 | iv_gain_margin (project row) | at least 10 dB | 5.3 dB, unmet after three recorded attempts | fast_hot | extracted DAC |
@@ -89,7 +90,10 @@ rows, worst over the five corners:
 
 Every row of the specification holds at the five corners on the extracted DAC halves, the model's
 rows and both stretch rows of the model among them, but the I-V loop's gain margin, which is open
-in signoff/pending with its attempts; the converter holds 1 LSB over the 20 mismatch samples of
+in signoff/pending with its attempts. A full-scale step settles in 45.33 ns at slow process,
+1.98 V and 85 C with high resistors, a crossing of the ranges that the project row
+dac_settling_slow_hot_high_supply runs at every sign-off; it is open in signoff/pending with its
+attempts (doc/notes/dac-segment-recovery.md). The converter holds 1 LSB over the 20 mismatch samples of
 doc/adc_mismatch.md. doc/datasheet.rst gives every row's least, typical and greatest figure with
 its source, and doc/model_records.md the model's code density and SNDR over input frequency and
 amplitude at each corner (`make model-records`, from the parameter files of the same CI run): no
@@ -236,16 +240,19 @@ dac_step, iv_loop and comparator_noise's operating points also use KLU
 at a time, which took the last 10 minutes of the run. dac_linearity falls back to gmin stepping
 only at fast_cold, 7 times, and solves every other point directly.
 
-**Not run or not met.** doc/crossings.md is written by `make crossings` (26 Dec 2026, extracted
-halves, 26 cases in about 65 minutes on eight cores), with sf and fs at both supply ends, both
-temperature ends and both resistor corners. Its misses are open in signoff/pending: iv_gain_margin
-at 19 of the 23 crossings (3.3 dB at worst), the I-V loop's phase margin at fs, 85 C, low resistors
-(49.7 deg at 1.62 V, 53.8 deg at 1.98 V), dac_gain_error at three skewed cases (0.352 LSB at sf,
-1.62 V, -20 C, low resistors, where the reference amplifier's input pair is left 10 mV above its
-vdsat), dac_settling at sf and fs, 1.98 V, 85 C, high resistors (45.2 and 45.7 ns),
-dac_step_residue at fs, 1.62 V, high resistors (0.142 LSB), and dac_linearity at sf, 1.98 V,
--20 C, which passed signoff's 30 minutes without figures. doc/adc_mismatch.md is written by
-`make adc-mismatch` (26 Dec 2026, extracted halves, 94 minutes on seven cores): every one of the
+**Not run or not met.** doc/crossings.md is written by `make crossings` (27 Dec 2026, extracted
+halves, 27 cases in 45 minutes on eight cores), with sf and fs at both supply ends, both
+temperature ends and both resistor corners, and slow process at 1.98 V and 85 C. Its misses are
+open in signoff/pending: iv_gain_margin at 20 of the 24 crossings (3.3 dB at worst), the I-V
+loop's phase margin at fs, 85 C, low resistors (49.7 deg at 1.62 V, 53.8 deg at 1.98 V),
+dac_gain_error at five skewed cases (0.352 LSB at sf, 1.62 V, -20 C, low resistors, where the
+reference amplifier's input pair is left 10 mV above its vdsat), dac_settling at slow process, sf
+and fs, 1.98 V, 85 C, high resistors (45.3, 45.2 and 45.7 ns), dac_step_residue at fs, 1.62 V, high
+resistors (0.142 LSB), and comparator_decision at slow process, 1.98 V, 85 C, high resistors (one
+wrong decision, 16.4 ns). dac_linearity at sf, 1.98 V, -20 C took 27 of signoff's 30 minutes
+there. The project row dac_settling_slow_hot_high_supply runs its case, slow_hot at 1.98 V, at
+every crossing too, so the record also lists it at sf and fs with 1.98 V. doc/adc_mismatch.md is
+written by `make adc-mismatch` (26 Dec 2026, extracted halves, 94 minutes on seven cores): every one of the
 21 runs held 1 LSB of code error and of move. Seven of the 20 samples read at least one quiet code one
 off, and 13 of those 14 quiet misses read high (218 in 6 samples, 253 in 5, 2 in 2, 37 in 1; code 2
 read low once). These and every figure that misses are listed with their reasons in

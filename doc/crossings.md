@@ -1,10 +1,11 @@
 # Crossings of the ranges
 
-Written by `make crossings` (measure/crossings.py), which runs each block's shortest benches with `signoff sim` at the crossings of the specification's ranges that the five locked corners leave out (verif/crossings.toml), and the sampling switches' on-resistance bench at slow_cold, slow_hot and fast_hot. Every line below each case is signoff's own output for that run, misses included. The netlists are those that signoff/skasegadc.toml names (schematic or extracted, as each line says). Started 2026-12-26 05:00 UTC.
+Written by `make crossings` (measure/crossings.py), which runs each block's shortest benches with `signoff sim` at the crossings of the specification's ranges that the five locked corners leave out (verif/crossings.toml), and the sampling switches' on-resistance bench at slow_cold, slow_hot and fast_hot. Every line below each case is signoff's own output for that run, misses included. The netlists are those that signoff/skasegadc.toml names (schematic or extracted, as each line says). Started 2026-12-27 06:12 UTC.
 
 | Case | Process, supply, temperature, passives | Benches |
 |---|---|---|
 | slow_cold_high_supply | ss, 1.98 V, -20 C, low resistors and high capacitors | bias_loop, bias_startup, dac_psrr, dac_linearity, iv_loop, dac_step, autozero_loop, comparator_decision, switch_resistance |
+| slow_hot_high_supply | ss, 1.98 V, 85 C, high resistors and high capacitors | bias_loop, bias_startup, dac_psrr, dac_linearity, iv_loop, dac_step, autozero_loop, comparator_decision, switch_resistance |
 | typical_cold_low_supply | tt, 1.62 V, -20 C | bias_loop, bias_startup, dac_psrr, dac_linearity, iv_loop, dac_step, autozero_loop, comparator_decision, switch_resistance |
 | typical_cold_high_supply | tt, 1.98 V, -20 C | bias_loop, bias_startup, dac_psrr, dac_linearity, iv_loop, dac_step, autozero_loop, comparator_decision, switch_resistance |
 | typical_hot_low_supply | tt, 1.62 V, 85 C | bias_loop, bias_startup, dac_psrr, dac_linearity, iv_loop, dac_step, autozero_loop, comparator_decision, switch_resistance |
@@ -43,6 +44,7 @@ bias_loop slow_cold_high_supply: feedback_error_mv=-0.077791, ugf_hz=1.9528e+06,
 autozero_loop slow_cold_high_supply: ugf_track=1.5559e+07, phase_track=-87.901, ugf_reset=1.5264e+07, phase_reset=-93.703, pm_deg=86.297, ugf_mhz=15.264
 bias_startup slow_cold_high_supply: startup_source_p_us=4.535, source_p_ua=127.51, startup_reference_us=4.3886, startup_source_n_us=5.3986, source_n_ua=127.28, startup_us=5.3986, feedback_v=0.89992
 dac_psrr slow_cold_high_supply: iv_supply_ua=409.87, psrr_db=37.245
+dac_step slow_cold_high_supply vdd=1.98: strobe_error=8.5167e-06..9.3734e-05, trial_error=3.2779e-06..9.3655e-05, last_outside=3.0305e-08..4.1003e-08, sum_peak=0.14483..0.15453, sequence_trial_up=9.3655e-05, sequence_trial_down=0.00068086, sequence_last_up=3.0305e-08, sequence_last_down=1.436e-07, sequence_sum_peak=0.15453, settle_up_ns=20.28, settle_down_ns=30.978, settle_ns=30.978, residue_up_lsb=0.02997, residue_down_lsb=0.0010489, residue_lsb=0.02997, strobe_residue_lsb=0.029995, sequence_settle_ns=33.578, sequence_residue_lsb=0.21788, sum_excursion_mv=154.53
 comparator_decision slow_cold_high_supply: first=-2.6721e-07..1.98, second=-4.5547e-05..1.98, delay_first=5.0718e-10..5.4086e-10, delay_second=5.4925e-10..7.1563e-10, first_level_lsb=-0.53577..-0.53577, second_level_lsb=1.318, level_down=-64.513, overdrive_down_lsb=0.51262, level_up=63.279, overdrive_up_lsb=-0.27916, decision_errors=0, t_decision_ns=0.71563
 switch_resistance slow_cold_high_supply: s1_ron_min_ohm=75.161, s1_ron_max_ohm=78.838, s2_ron_min_ohm=75.614, s2_ron_max_ohm=80.054, ron_max_ohm=80.054
 row dac_inl, met on the schematic: 0.252852 LSB (at most 1) at slow_cold_high_supply
@@ -56,11 +58,46 @@ row dac_psrr, met on the schematic: 37.2452 dB (at least 30) at slow_cold_high_s
 row dac_saturation_margin, met on the schematic: 59.942 mV (at least 15) at slow_cold_high_supply
 row dac_gain_error, met on the schematic: 0.111726 LSB (at most 0.127) at slow_cold_high_supply
 row dac_step_residue, met on the schematic: 0.0299697 LSB (at most 0.1) at slow_cold_high_supply
+row dac_settling_slow_hot_high_supply, met on the schematic: 30.9779 ns (at most 45) at slow_cold_high_supply vdd=1.98
 row iv_gain_margin, missed on the schematic: 7.40642 dB (at least 10) at slow_cold_high_supply
 row comparator_decision, met on the schematic: 0 (at most 0) at slow_cold_high_supply
 row comparator_decision_time, met on the schematic: 0.715632 ns (at most 12) at slow_cold_high_supply
 row sampling_switch_resistance, met on the schematic: 80.0541 Ohm (at most 13000) at slow_cold_high_supply
 Not a sign-off. Schematic of bias, iv_converter, sample_hold, comparator; runs in build/crossings/slow_cold_high_supply/spec
+```
+
+## slow_hot_high_supply
+
+signoff sim exited with 1.
+
+```
+dac_linearity slow_hot_high_supply: sat_margin_p_source_mv=66.816, sat_margin_p_cascode_mv=73.001, sat_margin_p_divider_mv=80.261, sat_margin_p_half_source_mv=89.33, sat_margin_p_half_cascode_mv=272.13, sat_margin_n_source_mv=118.47, sat_margin_n_cascode_mv=119.52, sat_margin_n_divider_mv=205.52, sat_margin_n_half_source_mv=121.96, sat_margin_n_half_cascode_mv=404.38, sat_margin_min_mv=66.816, dnl_max_lsb=0.099618, inl_max_lsb=0.25853, lsb_mv=3.1218, monotonic=1, gain_p_error_lsb=-0.012103, gain_n_error_lsb=-0.076588, gain_error_max_lsb=0.076588
+dac_step slow_hot_high_supply: strobe_error=3.1094e-05..0.00013561, trial_error=5.5912e-05..0.00011273, last_outside=3.8338e-08..5.5352e-08, sum_peak=0.14165..0.14974, sequence_trial_up=0.00011273, sequence_trial_down=0.0007306, sequence_last_up=3.8338e-08, sequence_last_down=1.6122e-07, sequence_sum_peak=0.14974, settle_up_ns=28.313, settle_down_ns=45.327, settle_ns=45.327, residue_up_lsb=0.036073, residue_down_lsb=0.017892, residue_lsb=0.036073, strobe_residue_lsb=0.043394, sequence_settle_ns=51.197, sequence_residue_lsb=0.23379, sum_excursion_mv=149.74
+iv_loop slow_hot_high_supply: ugf_hz=4.8982e+07..6.8151e+07, phase_c=-108.12..-98.728, return_word=-5.5229..-3.0883, pm_deg=71.88, ugf_mhz=48.982, gm_db=7.2846, return_min_db=-5.5229
+bias_loop slow_hot_high_supply: feedback_error_mv=0.029098, ugf_hz=1.4798e+06, phase_at_ugf=-109.09, pm_deg=70.905, ugf_mhz=1.4798, loop_gain_db=70.326
+autozero_loop slow_hot_high_supply: ugf_track=1.2223e+07, phase_track=-93.735, ugf_reset=1.2148e+07, phase_reset=-98.393, pm_deg=81.607, ugf_mhz=12.148
+bias_startup slow_hot_high_supply: startup_source_p_us=4.5629, source_p_ua=127.53, startup_reference_us=4.1229, startup_source_n_us=5.5468, source_n_ua=127.34, startup_us=5.5468, feedback_v=0.90003
+dac_psrr slow_hot_high_supply: iv_supply_ua=442.19, psrr_db=37.239
+dac_step slow_hot_high_supply vdd=1.98: strobe_error=3.1094e-05..0.00013561, trial_error=5.5912e-05..0.00011273, last_outside=3.8338e-08..5.5352e-08, sum_peak=0.14165..0.14974, sequence_trial_up=0.00011273, sequence_trial_down=0.0007306, sequence_last_up=3.8338e-08, sequence_last_down=1.6122e-07, sequence_sum_peak=0.14974, settle_up_ns=28.313, settle_down_ns=45.327, settle_ns=45.327, residue_up_lsb=0.036073, residue_down_lsb=0.017892, residue_lsb=0.036073, strobe_residue_lsb=0.043394, sequence_settle_ns=51.197, sequence_residue_lsb=0.23379, sum_excursion_mv=149.74
+comparator_decision slow_hot_high_supply: first=-5.1289e-08..1.98, second=2.9665e-05..1.98, delay_first=5.4828e-10..5.6578e-10, delay_second=5.7468e-10..1.6417e-08, first_level_lsb=-0.52872..-0.52871, second_level_lsb=1.3327..1.3327, level_down=-64.545, overdrive_down_lsb=0.5451, level_up=63.307, overdrive_up_lsb=-0.30656, decision_errors=1, t_decision_ns=16.417
+switch_resistance slow_hot_high_supply: s1_ron_min_ohm=98.572, s1_ron_max_ohm=104.28, s2_ron_min_ohm=99.514, s2_ron_max_ohm=105.34, ron_max_ohm=105.34
+row dac_inl, met on the schematic: 0.258525 LSB (at most 1) at slow_hot_high_supply
+row dac_inl_stretch, met on the schematic: 0.258525 LSB (at most 0.5) at slow_hot_high_supply
+row dac_settling, missed on the schematic: 45.327 ns (at most 45) at slow_hot_high_supply
+row iv_amp_phase_margin, met on the schematic: 71.8803 deg (at least 55) at slow_hot_high_supply
+row bias_amp_phase_margin, met on the schematic: 70.9054 deg (at least 55) at slow_hot_high_supply
+row autozero_phase_margin, met on the schematic: 81.6069 deg (at least 55) at slow_hot_high_supply
+row bias_startup, met on the schematic: 5.54682 us (at most 10) at slow_hot_high_supply
+row dac_psrr, met on the schematic: 37.2391 dB (at least 30) at slow_hot_high_supply
+row dac_saturation_margin, met on the schematic: 66.8157 mV (at least 15) at slow_hot_high_supply
+row dac_gain_error, met on the schematic: 0.0765883 LSB (at most 0.127) at slow_hot_high_supply
+row dac_step_residue, met on the schematic: 0.0360725 LSB (at most 0.1) at slow_hot_high_supply
+row dac_settling_slow_hot_high_supply, missed on the schematic: 45.327 ns (at most 45) at slow_hot_high_supply vdd=1.98
+row iv_gain_margin, missed on the schematic: 7.28464 dB (at least 10) at slow_hot_high_supply
+row comparator_decision, missed on the schematic: 1 (at most 0) at slow_hot_high_supply
+row comparator_decision_time, missed on the schematic: 16.4172 ns (at most 12) at slow_hot_high_supply
+row sampling_switch_resistance, met on the schematic: 105.337 Ohm (at most 13000) at slow_hot_high_supply
+Not a sign-off. Schematic of bias, iv_converter, sample_hold, comparator; runs in build/crossings/slow_hot_high_supply/spec
 ```
 
 ## typical_cold_low_supply
@@ -75,6 +112,7 @@ bias_loop typical_cold_low_supply: feedback_error_mv=-0.11007, ugf_hz=1.9758e+06
 autozero_loop typical_cold_low_supply: ugf_track=1.5346e+07, phase_track=-96.745, ugf_reset=1.5083e+07, phase_reset=-101.52, pm_deg=78.484, ugf_mhz=15.083
 bias_startup typical_cold_low_supply: startup_source_p_us=4.905, source_p_ua=127.51, startup_reference_us=5.095, startup_source_n_us=6.5722, source_n_ua=127.4, startup_us=6.5722, feedback_v=0.89989
 dac_psrr typical_cold_low_supply: iv_supply_ua=366.47, psrr_db=33.6
+dac_step typical_cold_low_supply vdd=1.98: strobe_error=7.038e-05..0.00014458, trial_error=5.8847e-05..0.00012787, last_outside=2.5863e-08..4.2508e-08, sum_peak=0.13921..0.14857, sequence_trial_up=0.00012787, sequence_trial_down=0.00068105, sequence_last_up=2.5863e-08, sequence_last_down=1.4579e-07, sequence_sum_peak=0.14857, settle_up_ns=15.838, settle_down_ns=32.483, settle_ns=32.483, residue_up_lsb=0.04092, residue_down_lsb=0.018831, residue_lsb=0.04092, strobe_residue_lsb=0.046264, sequence_settle_ns=35.768, sequence_residue_lsb=0.21793, sum_excursion_mv=148.57
 comparator_decision typical_cold_low_supply: first=-9.4742e-08..1.62, second=-4.3174e-05..1.62, delay_first=6.6794e-10..7.414e-10, delay_second=7.6318e-10..9.2349e-10, first_level_lsb=-0.54058..-0.54058, second_level_lsb=1.4237..1.4237, level_down=-64.533, overdrive_down_lsb=0.53272, level_up=63.392, overdrive_up_lsb=-0.39164, decision_errors=0, t_decision_ns=0.92349
 switch_resistance typical_cold_low_supply: s1_ron_min_ohm=82.429, s1_ron_max_ohm=86.508, s2_ron_min_ohm=83.296, s2_ron_max_ohm=87.415, ron_max_ohm=87.415
 row dac_inl, met on the schematic: 0.0955169 LSB (at most 1) at typical_cold_low_supply
@@ -88,6 +126,7 @@ row dac_psrr, met on the schematic: 33.5997 dB (at least 30) at typical_cold_low
 row dac_saturation_margin, met on the schematic: 62.5504 mV (at least 15) at typical_cold_low_supply
 row dac_gain_error, met on the schematic: 0.0390203 LSB (at most 0.127) at typical_cold_low_supply
 row dac_step_residue, met on the schematic: 0.0528733 LSB (at most 0.1) at typical_cold_low_supply
+row dac_settling_slow_hot_high_supply, met on the schematic: 32.4826 ns (at most 45) at typical_cold_low_supply vdd=1.98
 row iv_gain_margin, missed on the schematic: 6.33799 dB (at least 10) at typical_cold_low_supply
 row comparator_decision, met on the schematic: 0 (at most 0) at typical_cold_low_supply
 row comparator_decision_time, met on the schematic: 0.923492 ns (at most 12) at typical_cold_low_supply
@@ -107,6 +146,7 @@ bias_loop typical_cold_high_supply: feedback_error_mv=-0.029646, ugf_hz=2.0632e+
 autozero_loop typical_cold_high_supply: ugf_track=1.7276e+07, phase_track=-91.987, ugf_reset=1.7085e+07, phase_reset=-97.763, pm_deg=82.237, ugf_mhz=17.085
 bias_startup typical_cold_high_supply: startup_source_p_us=4.0635, source_p_ua=127.52, startup_reference_us=4.2435, startup_source_n_us=5.5878, source_n_ua=127.33, startup_us=5.5878, feedback_v=0.89997
 dac_psrr typical_cold_high_supply: iv_supply_ua=435.6, psrr_db=37.638
+dac_step typical_cold_high_supply vdd=1.98: strobe_error=7.038e-05..0.00014458, trial_error=5.8847e-05..0.00012787, last_outside=2.5863e-08..4.2508e-08, sum_peak=0.13921..0.14857, sequence_trial_up=0.00012787, sequence_trial_down=0.00068105, sequence_last_up=2.5863e-08, sequence_last_down=1.4579e-07, sequence_sum_peak=0.14857, settle_up_ns=15.838, settle_down_ns=32.483, settle_ns=32.483, residue_up_lsb=0.04092, residue_down_lsb=0.018831, residue_lsb=0.04092, strobe_residue_lsb=0.046264, sequence_settle_ns=35.768, sequence_residue_lsb=0.21793, sum_excursion_mv=148.57
 comparator_decision typical_cold_high_supply: first=4.6959e-07..1.9801, second=-4.2466e-05..1.98, delay_first=4.4656e-10..4.5608e-10, delay_second=4.6985e-10..6.2108e-10, first_level_lsb=-0.54034..-0.54033, second_level_lsb=1.341..1.341, level_down=-64.519, overdrive_down_lsb=0.51944, level_up=63.306, overdrive_up_lsb=-0.30647, decision_errors=0, t_decision_ns=0.62108
 switch_resistance typical_cold_high_supply: s1_ron_min_ohm=68.327, s1_ron_max_ohm=71.762, s2_ron_min_ohm=68.597, s2_ron_max_ohm=72.077, ron_max_ohm=72.077
 row dac_inl, met on the schematic: 0.314151 LSB (at most 1) at typical_cold_high_supply
@@ -120,6 +160,7 @@ row dac_psrr, met on the schematic: 37.6383 dB (at least 30) at typical_cold_hig
 row dac_saturation_margin, met on the schematic: 63.8548 mV (at least 15) at typical_cold_high_supply
 row dac_gain_error, met on the schematic: 0.100136 LSB (at most 0.127) at typical_cold_high_supply
 row dac_step_residue, met on the schematic: 0.0409196 LSB (at most 0.1) at typical_cold_high_supply
+row dac_settling_slow_hot_high_supply, met on the schematic: 32.4826 ns (at most 45) at typical_cold_high_supply vdd=1.98
 row iv_gain_margin, missed on the schematic: 7.37519 dB (at least 10) at typical_cold_high_supply
 row comparator_decision, met on the schematic: 0 (at most 0) at typical_cold_high_supply
 row comparator_decision_time, met on the schematic: 0.62108 ns (at most 12) at typical_cold_high_supply
@@ -139,6 +180,7 @@ bias_loop typical_hot_low_supply: feedback_error_mv=-0.023696, ugf_hz=1.4313e+06
 autozero_loop typical_hot_low_supply: ugf_track=1.2886e+07, phase_track=-96.047, ugf_reset=1.2751e+07, phase_reset=-100.27, pm_deg=79.733, ugf_mhz=12.751
 bias_startup typical_hot_low_supply: startup_source_p_us=4.8223, source_p_ua=127.52, startup_reference_us=4.4923, startup_source_n_us=5.7876, source_n_ua=127.42, startup_us=5.7876, feedback_v=0.89998
 dac_psrr typical_hot_low_supply: iv_supply_ua=409.62, psrr_db=36.601
+dac_step typical_hot_low_supply vdd=1.98: strobe_error=4.8999e-05..0.00014287, trial_error=5.8327e-05..0.00011841, last_outside=3.44e-08..5.0037e-08, sum_peak=0.15066..0.16084, sequence_trial_up=0.00011841, sequence_trial_down=0.00073345, sequence_last_up=3.44e-08, sequence_last_down=1.5576e-07, sequence_sum_peak=0.16084, settle_up_ns=24.375, settle_down_ns=40.012, settle_ns=40.012, residue_up_lsb=0.037891, residue_down_lsb=0.018665, residue_lsb=0.037891, strobe_residue_lsb=0.04572, sequence_settle_ns=45.737, sequence_residue_lsb=0.2347, sum_excursion_mv=160.84
 comparator_decision typical_hot_low_supply: first=-5.8527e-08..1.62, second=-1.4671e-05..1.62, delay_first=6.3653e-10..6.6044e-10, delay_second=7.1621e-10..8.3946e-10, first_level_lsb=-0.53127..-0.53127, second_level_lsb=1.4275..1.4275, level_down=-64.538, overdrive_down_lsb=0.53758, level_up=63.405, overdrive_up_lsb=-0.40465, decision_errors=0, t_decision_ns=0.83946
 switch_resistance typical_hot_low_supply: s1_ron_min_ohm=110.25, s1_ron_max_ohm=116.77, s2_ron_min_ohm=111.12, s2_ron_max_ohm=117.69, ron_max_ohm=117.69
 row dac_inl, met on the schematic: 0.0995074 LSB (at most 1) at typical_hot_low_supply
@@ -152,6 +194,7 @@ row dac_psrr, met on the schematic: 36.6013 dB (at least 30) at typical_hot_low_
 row dac_saturation_margin, met on the schematic: 74.4811 mV (at least 15) at typical_hot_low_supply
 row dac_gain_error, met on the schematic: 0.0421815 LSB (at most 0.127) at typical_hot_low_supply
 row dac_step_residue, met on the schematic: 0.052966 LSB (at most 0.1) at typical_hot_low_supply
+row dac_settling_slow_hot_high_supply, met on the schematic: 40.0119 ns (at most 45) at typical_hot_low_supply vdd=1.98
 row iv_gain_margin, missed on the schematic: 5.58848 dB (at least 10) at typical_hot_low_supply
 row comparator_decision, met on the schematic: 0 (at most 0) at typical_hot_low_supply
 row comparator_decision_time, met on the schematic: 0.839464 ns (at most 12) at typical_hot_low_supply
@@ -171,6 +214,7 @@ bias_loop typical_hot_high_supply: feedback_error_mv=-0.014667, ugf_hz=1.4598e+0
 autozero_loop typical_hot_high_supply: ugf_track=1.372e+07, phase_track=-94.523, ugf_reset=1.3644e+07, phase_reset=-99.151, pm_deg=80.849, ugf_mhz=13.644
 bias_startup typical_hot_high_supply: startup_source_p_us=4.2033, source_p_ua=127.53, startup_reference_us=4.1633, startup_source_n_us=5.3387, source_n_ua=127.36, startup_us=5.3387, feedback_v=0.89999
 dac_psrr typical_hot_high_supply: iv_supply_ua=470.47, psrr_db=38.108
+dac_step typical_hot_high_supply vdd=1.98: strobe_error=4.8999e-05..0.00014287, trial_error=5.8327e-05..0.00011841, last_outside=3.44e-08..5.0037e-08, sum_peak=0.15066..0.16084, sequence_trial_up=0.00011841, sequence_trial_down=0.00073345, sequence_last_up=3.44e-08, sequence_last_down=1.5576e-07, sequence_sum_peak=0.16084, settle_up_ns=24.375, settle_down_ns=40.012, settle_ns=40.012, residue_up_lsb=0.037891, residue_down_lsb=0.018665, residue_lsb=0.037891, strobe_residue_lsb=0.04572, sequence_settle_ns=45.737, sequence_residue_lsb=0.2347, sum_excursion_mv=160.84
 comparator_decision typical_hot_high_supply: first=-6.3488e-08..1.98, second=-8.2388e-06..1.98, delay_first=4.5781e-10..4.7919e-10, delay_second=4.9605e-10..6.4793e-10, first_level_lsb=-0.53102..-0.53102, second_level_lsb=1.3612..1.3612, level_down=-64.528, overdrive_down_lsb=0.52785, level_up=63.328, overdrive_up_lsb=-0.32765, decision_errors=0, t_decision_ns=0.64793
 switch_resistance typical_hot_high_supply: s1_ron_min_ohm=90.844, s1_ron_max_ohm=96.491, s2_ron_min_ohm=90.826, s2_ron_max_ohm=96.505, ron_max_ohm=96.505
 row dac_inl, met on the schematic: 0.292929 LSB (at most 1) at typical_hot_high_supply
@@ -184,6 +228,7 @@ row dac_psrr, met on the schematic: 38.1079 dB (at least 30) at typical_hot_high
 row dac_saturation_margin, met on the schematic: 75.0994 mV (at least 15) at typical_hot_high_supply
 row dac_gain_error, met on the schematic: 0.101508 LSB (at most 0.127) at typical_hot_high_supply
 row dac_step_residue, met on the schematic: 0.0378911 LSB (at most 0.1) at typical_hot_high_supply
+row dac_settling_slow_hot_high_supply, met on the schematic: 40.0119 ns (at most 45) at typical_hot_high_supply vdd=1.98
 row iv_gain_margin, missed on the schematic: 6.17355 dB (at least 10) at typical_hot_high_supply
 row comparator_decision, met on the schematic: 0 (at most 0) at typical_hot_high_supply
 row comparator_decision_time, met on the schematic: 0.64793 ns (at most 12) at typical_hot_high_supply
@@ -203,6 +248,7 @@ bias_loop fast_high_resistors: feedback_error_mv=0.0087019, ugf_hz=2.1553e+06, p
 autozero_loop fast_high_resistors: ugf_track=1.5677e+07, phase_track=-92.253, ugf_reset=1.5546e+07, phase_reset=-98.228, pm_deg=81.772, ugf_mhz=15.546
 bias_startup fast_high_resistors: startup_source_p_us=3.8175, source_p_ua=127.53, startup_reference_us=4.0175, startup_source_n_us=5.8064, source_n_ua=127.38, startup_us=5.8064, feedback_v=0.90001
 dac_psrr fast_high_resistors: iv_supply_ua=466.25, psrr_db=37.75
+dac_step fast_high_resistors vdd=1.98: strobe_error=0.00021688..0.00023848, trial_error=0.00019849..0.00020114, last_outside=3.2724e-08..4.6409e-08, sum_peak=0.13834..0.15189, sequence_trial_up=0.00020114, sequence_trial_down=0.0007803, sequence_last_up=3.2724e-08, sequence_last_down=1.5072e-07, sequence_sum_peak=0.15189, settle_up_ns=22.699, settle_down_ns=36.384, settle_ns=36.384, residue_up_lsb=0.064364, residue_down_lsb=0.063518, residue_lsb=0.064364, strobe_residue_lsb=0.076313, sequence_settle_ns=40.699, sequence_residue_lsb=0.2497, sum_excursion_mv=151.89
 comparator_decision fast_high_resistors: first=-4.7711e-08..1.98, second=-2.099e-05..1.98, delay_first=3.7782e-10..3.8503e-10, delay_second=4.0565e-10..4.8295e-10, first_level_lsb=-0.54458..-0.54458, second_level_lsb=1.3664..1.3664, level_down=-64.527, overdrive_down_lsb=0.52737, level_up=63.327, overdrive_up_lsb=-0.3271, decision_errors=0, t_decision_ns=0.48295
 switch_resistance fast_high_resistors: s1_ron_min_ohm=50.789, s1_ron_max_ohm=52.154, s2_ron_min_ohm=50.615, s2_ron_max_ohm=51.954, ron_max_ohm=52.154
 row dac_inl, met on the schematic: 0.379943 LSB (at most 1) at fast_high_resistors
@@ -216,6 +262,7 @@ row dac_psrr, met on the schematic: 37.7499 dB (at least 30) at fast_high_resist
 row dac_saturation_margin, met on the schematic: 67.2527 mV (at least 15) at fast_high_resistors
 row dac_gain_error, met on the schematic: 0.0992929 LSB (at most 0.127) at fast_high_resistors
 row dac_step_residue, met on the schematic: 0.0643636 LSB (at most 0.1) at fast_high_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 36.384 ns (at most 45) at fast_high_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 8.57708 dB (at least 10) at fast_high_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at fast_high_resistors
 row comparator_decision_time, met on the schematic: 0.482953 ns (at most 12) at fast_high_resistors
@@ -235,6 +282,7 @@ bias_loop slow_low_resistors: feedback_error_mv=-0.12073, ugf_hz=1.3456e+06, pha
 autozero_loop slow_low_resistors: ugf_track=1.3247e+07, phase_track=-101.49, ugf_reset=1.3112e+07, phase_reset=-105.2, pm_deg=74.799, ugf_mhz=13.112
 bias_startup slow_low_resistors: startup_source_p_us=5.0931, source_p_ua=127.51, startup_reference_us=4.8731, startup_source_n_us=5.4698, source_n_ua=127.34, startup_us=5.4698, feedback_v=0.89988
 dac_psrr slow_low_resistors: iv_supply_ua=382.99, psrr_db=34.294
+dac_step slow_low_resistors vdd=1.98: strobe_error=8.1752e-05..0.00021033, trial_error=7.7988e-05..0.00020581, last_outside=3.0223e-08..4.5064e-08, sum_peak=0.17228..0.17242, sequence_trial_up=7.7988e-05, sequence_trial_down=0.00070965, sequence_last_up=3.0223e-08, sequence_last_down=1.529e-07, sequence_sum_peak=0.17923, settle_up_ns=20.198, settle_down_ns=35.039, settle_ns=35.039, residue_up_lsb=0.024956, residue_down_lsb=0.06586, residue_lsb=0.06586, strobe_residue_lsb=0.067306, sequence_settle_ns=42.878, sequence_residue_lsb=0.22709, sum_excursion_mv=179.23
 comparator_decision slow_low_resistors: first=5.8704e-08..1.62, second=-1.9757e-05..1.62, delay_first=7.9357e-10..8.1938e-10, delay_second=8.9274e-10..1.0406e-09, first_level_lsb=-0.52768..-0.52768, second_level_lsb=1.4033..1.4033, level_down=-64.528, overdrive_down_lsb=0.52837, level_up=63.345, overdrive_up_lsb=-0.34538, decision_errors=0, t_decision_ns=1.0406
 switch_resistance slow_low_resistors: s1_ron_min_ohm=128.81, s1_ron_max_ohm=135.5, s2_ron_min_ohm=130.09, s2_ron_max_ohm=137.03, ron_max_ohm=137.03
 row dac_inl, met on the schematic: 0.126005 LSB (at most 1) at slow_low_resistors
@@ -248,6 +296,7 @@ row dac_psrr, met on the schematic: 34.2942 dB (at least 30) at slow_low_resisto
 row dac_saturation_margin, met on the schematic: 40.223 mV (at least 15) at slow_low_resistors
 row dac_gain_error, met on the schematic: 0.0807168 LSB (at most 0.127) at slow_low_resistors
 row dac_step_residue, met on the schematic: 0.00851524 LSB (at most 0.1) at slow_low_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 35.0393 ns (at most 45) at slow_low_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 3.33562 dB (at least 10) at slow_low_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at slow_low_resistors
 row comparator_decision_time, met on the schematic: 1.04062 ns (at most 12) at slow_low_resistors
@@ -267,6 +316,7 @@ bias_loop sf_cold_low_supply_low_resistors: feedback_error_mv=-1.2488, ugf_hz=1.
 autozero_loop sf_cold_low_supply_low_resistors: ugf_track=1.9393e+07, phase_track=-85.094, ugf_reset=1.8699e+07, phase_reset=-89.713, pm_deg=90.287, ugf_mhz=18.7
 bias_startup sf_cold_low_supply_low_resistors: startup_source_p_us=5.2639, source_p_ua=127.33, startup_reference_us=5.1597, startup_source_n_us=6.1897, source_n_ua=127.28, startup_us=6.1897, feedback_v=0.89875
 dac_psrr sf_cold_low_supply_low_resistors: iv_supply_ua=341.01, psrr_db=33.344
+dac_step sf_cold_low_supply_low_resistors vdd=1.98: strobe_error=9.5852e-05..0.00015184, trial_error=8.9079e-05..0.00014716, last_outside=2.4744e-08..3.7242e-08, sum_peak=0.18093..0.18115, sequence_trial_up=0.00014716, sequence_trial_down=0.00055538, sequence_last_up=2.4744e-08, sequence_last_down=1.4136e-07, sequence_sum_peak=0.18813, settle_up_ns=14.719, settle_down_ns=27.217, settle_ns=27.217, residue_up_lsb=0.04709, residue_down_lsb=0.028505, residue_lsb=0.04709, strobe_residue_lsb=0.048588, sequence_settle_ns=31.338, sequence_residue_lsb=0.17772, sum_excursion_mv=188.13
 comparator_decision sf_cold_low_supply_low_resistors: first=-2.9265e-08..1.6201, second=-1.918e-05..1.62, delay_first=7.3516e-10..8.471e-10, delay_second=9.8796e-10..1.0889e-09, first_level_lsb=-0.53302..-0.53302, second_level_lsb=1.4378..1.4378, level_down=-64.435, overdrive_down_lsb=0.43499, level_up=63.341, overdrive_up_lsb=-0.34064, decision_errors=0, t_decision_ns=1.0889
 switch_resistance sf_cold_low_supply_low_resistors: s1_ron_min_ohm=81.26, s1_ron_max_ohm=84.662, s2_ron_min_ohm=82.026, s2_ron_max_ohm=85.45, ron_max_ohm=85.45
 row dac_inl, met on the schematic: 0.0941049 LSB (at most 1) at sf_cold_low_supply_low_resistors
@@ -280,6 +330,7 @@ row dac_psrr, met on the schematic: 33.3436 dB (at least 30) at sf_cold_low_supp
 row dac_saturation_margin, met on the schematic: 54.7297 mV (at least 15) at sf_cold_low_supply_low_resistors
 row dac_gain_error, missed on the schematic: 0.352097 LSB (at most 0.127) at sf_cold_low_supply_low_resistors
 row dac_step_residue, met on the schematic: 0.0158702 LSB (at most 0.1) at sf_cold_low_supply_low_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 27.2166 ns (at most 45) at sf_cold_low_supply_low_resistors vdd=1.98
 row iv_gain_margin, met on the schematic: 11.3433 dB (at least 10) at sf_cold_low_supply_low_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at sf_cold_low_supply_low_resistors
 row comparator_decision_time, met on the schematic: 1.08892 ns (at most 12) at sf_cold_low_supply_low_resistors
@@ -299,6 +350,7 @@ bias_loop sf_cold_low_supply_high_resistors: feedback_error_mv=0.093049, ugf_hz=
 autozero_loop sf_cold_low_supply_high_resistors: ugf_track=1.5829e+07, phase_track=-80.983, ugf_reset=1.5205e+07, phase_reset=-85.942, pm_deg=94.058, ugf_mhz=15.205
 bias_startup sf_cold_low_supply_high_resistors: startup_source_p_us=5.2742, source_p_ua=127.52, startup_reference_us=5.1042, startup_source_n_us=6.451, source_n_ua=127.5, startup_us=6.451, feedback_v=0.90009
 dac_psrr sf_cold_low_supply_high_resistors: iv_supply_ua=341.1, psrr_db=30.709
+dac_step sf_cold_low_supply_high_resistors vdd=1.98: strobe_error=6.6397e-05..0.00022184, trial_error=7.102e-05..0.00019644, last_outside=3.3361e-08..4.5964e-08, sum_peak=0.14815..0.1546, sequence_trial_up=0.00019644, sequence_trial_down=0.00065929, sequence_last_up=3.3361e-08, sequence_last_down=1.4859e-07, sequence_sum_peak=0.1546, settle_up_ns=23.336, settle_down_ns=35.939, settle_ns=35.939, residue_up_lsb=0.06286, residue_down_lsb=0.022727, residue_lsb=0.06286, strobe_residue_lsb=0.07099, sequence_settle_ns=38.567, sequence_residue_lsb=0.21097, sum_excursion_mv=154.6
 comparator_decision sf_cold_low_supply_high_resistors: first=-2.9266e-08..1.6201, second=-2.7277e-05..1.6201, delay_first=7.3517e-10..8.416e-10, delay_second=9.4922e-10..1.0877e-09, first_level_lsb=-0.53581..-0.53581, second_level_lsb=1.4424..1.4424, level_down=-64.539, overdrive_down_lsb=0.53863, level_up=63.454, overdrive_up_lsb=-0.45404, decision_errors=0, t_decision_ns=1.0877
 switch_resistance sf_cold_low_supply_high_resistors: s1_ron_min_ohm=78.802, s1_ron_max_ohm=82.059, s2_ron_min_ohm=79.217, s2_ron_max_ohm=82.496, ron_max_ohm=82.496
 row dac_inl, met on the schematic: 0.0894668 LSB (at most 1) at sf_cold_low_supply_high_resistors
@@ -312,6 +364,7 @@ row dac_psrr, met on the schematic: 30.7086 dB (at least 30) at sf_cold_low_supp
 row dac_saturation_margin, met on the schematic: 52.7671 mV (at least 15) at sf_cold_low_supply_high_resistors
 row dac_gain_error, missed on the schematic: 0.129991 LSB (at most 0.127) at sf_cold_low_supply_high_resistors
 row dac_step_residue, met on the schematic: 0.0160281 LSB (at most 0.1) at sf_cold_low_supply_high_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 35.9388 ns (at most 45) at sf_cold_low_supply_high_resistors vdd=1.98
 row iv_gain_margin, met on the schematic: 15.4204 dB (at least 10) at sf_cold_low_supply_high_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at sf_cold_low_supply_high_resistors
 row comparator_decision_time, met on the schematic: 1.08768 ns (at most 12) at sf_cold_low_supply_high_resistors
@@ -331,6 +384,7 @@ bias_loop sf_hot_low_supply_low_resistors: feedback_error_mv=-0.18479, ugf_hz=1.
 autozero_loop sf_hot_low_supply_low_resistors: ugf_track=1.5033e+07, phase_track=-92.947, ugf_reset=1.484e+07, phase_reset=-97.255, pm_deg=82.745, ugf_mhz=14.839
 bias_startup sf_hot_low_supply_low_resistors: startup_source_p_us=5.0038, source_p_ua=127.49, startup_reference_us=4.7738, startup_source_n_us=5.2886, source_n_ua=127.42, startup_us=5.2886, feedback_v=0.89982
 dac_psrr sf_hot_low_supply_low_resistors: iv_supply_ua=382.69, psrr_db=36.364
+dac_step sf_hot_low_supply_low_resistors vdd=1.98: strobe_error=0.00013187..0.00020565, trial_error=0.00011859..0.00019904, last_outside=2.9417e-08..4.506e-08, sum_peak=0.18234..0.18539, sequence_trial_up=0.00011859, sequence_trial_down=0.00067434, sequence_last_up=2.9417e-08, sequence_last_down=1.526e-07, sequence_sum_peak=0.19271, settle_up_ns=19.392, settle_down_ns=35.035, settle_ns=35.035, residue_up_lsb=0.03795, residue_down_lsb=0.063691, residue_lsb=0.063691, strobe_residue_lsb=0.065809, sequence_settle_ns=42.575, sequence_residue_lsb=0.21579, sum_excursion_mv=192.71
 comparator_decision sf_hot_low_supply_low_resistors: first=-7.3692e-08..1.62, second=-1.7743e-05..1.62, delay_first=6.413e-10..7.1237e-10, delay_second=7.4975e-10..8.5232e-10, first_level_lsb=-0.52612..-0.52612, second_level_lsb=1.4405..1.4405, level_down=-64.516, overdrive_down_lsb=0.51562, level_up=63.413, overdrive_up_lsb=-0.41257, decision_errors=0, t_decision_ns=0.85232
 switch_resistance sf_hot_low_supply_low_resistors: s1_ron_min_ohm=108.81, s1_ron_max_ohm=114.18, s2_ron_min_ohm=110.43, s2_ron_max_ohm=115.9, ron_max_ohm=115.9
 row dac_inl, met on the schematic: 0.113772 LSB (at most 1) at sf_hot_low_supply_low_resistors
@@ -344,6 +398,7 @@ row dac_psrr, met on the schematic: 36.3641 dB (at least 30) at sf_hot_low_suppl
 row dac_saturation_margin, met on the schematic: 28.6326 mV (at least 15) at sf_hot_low_supply_low_resistors
 row dac_gain_error, met on the schematic: 0.102071 LSB (at most 0.127) at sf_hot_low_supply_low_resistors
 row dac_step_residue, met on the schematic: 0.0115497 LSB (at most 0.1) at sf_hot_low_supply_low_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 35.0351 ns (at most 45) at sf_hot_low_supply_low_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 5.58227 dB (at least 10) at sf_hot_low_supply_low_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at sf_hot_low_supply_low_resistors
 row comparator_decision_time, met on the schematic: 0.852323 ns (at most 12) at sf_hot_low_supply_low_resistors
@@ -363,6 +418,7 @@ bias_loop sf_hot_low_supply_high_resistors: feedback_error_mv=0.077671, ugf_hz=1
 autozero_loop sf_hot_low_supply_high_resistors: ugf_track=1.2183e+07, phase_track=-89.909, ugf_reset=1.201e+07, phase_reset=-94.444, pm_deg=85.556, ugf_mhz=12.009
 bias_startup sf_hot_low_supply_high_resistors: startup_source_p_us=5.2928, source_p_ua=127.53, startup_reference_us=4.6928, startup_source_n_us=5.6786, source_n_ua=127.49, startup_us=5.6786, feedback_v=0.90008
 dac_psrr sf_hot_low_supply_high_resistors: iv_supply_ua=382.76, psrr_db=35.083
+dac_step sf_hot_low_supply_high_resistors vdd=1.98: strobe_error=3.7401e-05..0.00022694, trial_error=5.9723e-05..0.0001896, last_outside=3.1666e-08..5.5262e-08, sum_peak=0.14758..0.15757, sequence_trial_up=0.0001896, sequence_trial_down=0.00069416, sequence_last_up=3.1666e-08, sequence_last_down=1.6086e-07, sequence_sum_peak=0.15757, settle_up_ns=21.641, settle_down_ns=45.237, settle_ns=45.237, residue_up_lsb=0.060671, residue_down_lsb=0.019111, residue_lsb=0.060671, strobe_residue_lsb=0.072621, sequence_settle_ns=50.838, sequence_residue_lsb=0.22213, sum_excursion_mv=157.57
 comparator_decision sf_hot_low_supply_high_resistors: first=-7.3699e-08..1.62, second=-1.6431e-05..1.62, delay_first=6.413e-10..7.0318e-10, delay_second=7.5073e-10..8.5192e-10, first_level_lsb=-0.5275..-0.5275, second_level_lsb=1.443..1.443, level_down=-64.539, overdrive_down_lsb=0.53882, level_up=63.447, overdrive_up_lsb=-0.44686, decision_errors=0, t_decision_ns=0.85192
 switch_resistance sf_hot_low_supply_high_resistors: s1_ron_min_ohm=104.94, s1_ron_max_ohm=110.64, s2_ron_min_ohm=106.14, s2_ron_max_ohm=111.89, ron_max_ohm=111.89
 row dac_inl, met on the schematic: 0.122413 LSB (at most 1) at sf_hot_low_supply_high_resistors
@@ -376,6 +432,7 @@ row dac_psrr, met on the schematic: 35.0827 dB (at least 30) at sf_hot_low_suppl
 row dac_saturation_margin, met on the schematic: 58.3947 mV (at least 15) at sf_hot_low_supply_high_resistors
 row dac_gain_error, met on the schematic: 0.0376217 LSB (at most 0.127) at sf_hot_low_supply_high_resistors
 row dac_step_residue, met on the schematic: 0.0390084 LSB (at most 0.1) at sf_hot_low_supply_high_resistors
+row dac_settling_slow_hot_high_supply, missed on the schematic: 45.2375 ns (at most 45) at sf_hot_low_supply_high_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 8.9099 dB (at least 10) at sf_hot_low_supply_high_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at sf_hot_low_supply_high_resistors
 row comparator_decision_time, met on the schematic: 0.851923 ns (at most 12) at sf_hot_low_supply_high_resistors
@@ -388,26 +445,28 @@ Not a sign-off. Schematic of bias, iv_converter, sample_hold, comparator; runs i
 signoff sim exited with 1.
 
 ```
-dac_linearity sf_cold_high_supply_low_resistors: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_low_resistors/spec/dac_linearity/sf_cold_high_supply_low_resistors/run.log
+dac_linearity sf_cold_high_supply_low_resistors: sat_margin_p_source_mv=56.113, sat_margin_p_cascode_mv=92.742, sat_margin_p_divider_mv=92.581, sat_margin_p_half_source_mv=70.455, sat_margin_p_half_cascode_mv=283.38, sat_margin_n_source_mv=114.83, sat_margin_n_cascode_mv=134.24, sat_margin_n_divider_mv=280.2, sat_margin_n_half_source_mv=127.86, sat_margin_n_half_cascode_mv=445.79, sat_margin_min_mv=56.113, dnl_max_lsb=0.12904, inl_max_lsb=0.34845, lsb_mv=3.1197, monotonic=1, gain_p_error_lsb=-0.07731, gain_n_error_lsb=-0.16782, gain_error_max_lsb=0.16782
 dac_step sf_cold_high_supply_low_resistors: strobe_error=9.5852e-05..0.00015184, trial_error=8.9079e-05..0.00014716, last_outside=2.4744e-08..3.7242e-08, sum_peak=0.18093..0.18115, sequence_trial_up=0.00014716, sequence_trial_down=0.00055538, sequence_last_up=2.4744e-08, sequence_last_down=1.4136e-07, sequence_sum_peak=0.18813, settle_up_ns=14.719, settle_down_ns=27.217, settle_ns=27.217, residue_up_lsb=0.04709, residue_down_lsb=0.028505, residue_lsb=0.04709, strobe_residue_lsb=0.048588, sequence_settle_ns=31.338, sequence_residue_lsb=0.17772, sum_excursion_mv=188.13
 iv_loop sf_cold_high_supply_low_resistors: ugf_hz=8.8181e+07..1.1871e+08, phase_c=-116.51..-109.65, return_word=-4.382..-2.6179, pm_deg=63.489, ugf_mhz=88.181, gm_db=9.6521, return_min_db=-4.382
 bias_loop sf_cold_high_supply_low_resistors: feedback_error_mv=-0.074906, ugf_hz=1.9612e+06, phase_at_ugf=-110.21, pm_deg=69.795, ugf_mhz=1.9612, loop_gain_db=70.21
 autozero_loop sf_cold_high_supply_low_resistors: ugf_track=1.9705e+07, phase_track=-89.995, ugf_reset=1.942e+07, phase_reset=-95.74, pm_deg=84.26, ugf_mhz=19.42
 bias_startup sf_cold_high_supply_low_resistors: startup_source_p_us=4.475, source_p_ua=127.49, startup_reference_us=4.255, startup_source_n_us=5.0632, source_n_ua=127.35, startup_us=5.0632, feedback_v=0.89992
 dac_psrr sf_cold_high_supply_low_resistors: iv_supply_ua=405.25, psrr_db=37.011
+dac_step sf_cold_high_supply_low_resistors vdd=1.98: strobe_error=9.5852e-05..0.00015184, trial_error=8.9079e-05..0.00014716, last_outside=2.4744e-08..3.7242e-08, sum_peak=0.18093..0.18115, sequence_trial_up=0.00014716, sequence_trial_down=0.00055538, sequence_last_up=2.4744e-08, sequence_last_down=1.4136e-07, sequence_sum_peak=0.18813, settle_up_ns=14.719, settle_down_ns=27.217, settle_ns=27.217, residue_up_lsb=0.04709, residue_down_lsb=0.028505, residue_lsb=0.04709, strobe_residue_lsb=0.048588, sequence_settle_ns=31.338, sequence_residue_lsb=0.17772, sum_excursion_mv=188.13
 comparator_decision sf_cold_high_supply_low_resistors: first=4.8792e-08..1.98, second=-4.1651e-06..1.98, delay_first=4.6654e-10..4.6823e-10, delay_second=4.9836e-10..6.0716e-10, first_level_lsb=-0.53342..-0.53342, second_level_lsb=1.3568..1.3568, level_down=-64.499, overdrive_down_lsb=0.4991, level_up=63.325, overdrive_up_lsb=-0.32458, decision_errors=0, t_decision_ns=0.60716
 switch_resistance sf_cold_high_supply_low_resistors: s1_ron_min_ohm=67.771, s1_ron_max_ohm=70.185, s2_ron_min_ohm=68.039, s2_ron_max_ohm=70.575, ron_max_ohm=70.575
-row dac_inl, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_low_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_low_resistors/spec/dac_linearity/sf_cold_high_supply_low_resistors/run.log
-row dac_inl_stretch, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_low_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_low_resistors/spec/dac_linearity/sf_cold_high_supply_low_resistors/run.log
+row dac_inl, met on the schematic: 0.348454 LSB (at most 1) at sf_cold_high_supply_low_resistors
+row dac_inl_stretch, met on the schematic: 0.348454 LSB (at most 0.5) at sf_cold_high_supply_low_resistors
 row dac_settling, met on the schematic: 27.2166 ns (at most 45) at sf_cold_high_supply_low_resistors
 row iv_amp_phase_margin, met on the schematic: 63.4888 deg (at least 55) at sf_cold_high_supply_low_resistors
 row bias_amp_phase_margin, met on the schematic: 69.7947 deg (at least 55) at sf_cold_high_supply_low_resistors
 row autozero_phase_margin, met on the schematic: 84.2599 deg (at least 55) at sf_cold_high_supply_low_resistors
 row bias_startup, met on the schematic: 5.06321 us (at most 10) at sf_cold_high_supply_low_resistors
 row dac_psrr, met on the schematic: 37.0105 dB (at least 30) at sf_cold_high_supply_low_resistors
-row dac_saturation_margin, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_low_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_low_resistors/spec/dac_linearity/sf_cold_high_supply_low_resistors/run.log
-row dac_gain_error, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_low_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_low_resistors/spec/dac_linearity/sf_cold_high_supply_low_resistors/run.log
+row dac_saturation_margin, met on the schematic: 56.1134 mV (at least 15) at sf_cold_high_supply_low_resistors
+row dac_gain_error, missed on the schematic: 0.167819 LSB (at most 0.127) at sf_cold_high_supply_low_resistors
 row dac_step_residue, met on the schematic: 0.0470899 LSB (at most 0.1) at sf_cold_high_supply_low_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 27.2166 ns (at most 45) at sf_cold_high_supply_low_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 9.65214 dB (at least 10) at sf_cold_high_supply_low_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at sf_cold_high_supply_low_resistors
 row comparator_decision_time, met on the schematic: 0.607155 ns (at most 12) at sf_cold_high_supply_low_resistors
@@ -420,26 +479,28 @@ Not a sign-off. Schematic of bias, iv_converter, sample_hold, comparator; runs i
 signoff sim exited with 1.
 
 ```
-dac_linearity sf_cold_high_supply_high_resistors: ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_high_resistors/spec/dac_linearity/sf_cold_high_supply_high_resistors/run.log
+dac_linearity sf_cold_high_supply_high_resistors: sat_margin_p_source_mv=54.14, sat_margin_p_cascode_mv=117.71, sat_margin_p_divider_mv=104.07, sat_margin_p_half_source_mv=68.796, sat_margin_p_half_cascode_mv=304.23, sat_margin_n_source_mv=99.521, sat_margin_n_cascode_mv=137.9, sat_margin_n_divider_mv=333.83, sat_margin_n_half_source_mv=112.39, sat_margin_n_half_cascode_mv=498.15, sat_margin_min_mv=54.14, dnl_max_lsb=0.13612, inl_max_lsb=0.3708, lsb_mv=3.1201, monotonic=1, gain_p_error_lsb=-0.072338, gain_n_error_lsb=-0.13291, gain_error_max_lsb=0.13291
 dac_step sf_cold_high_supply_high_resistors: strobe_error=6.6397e-05..0.00022184, trial_error=7.102e-05..0.00019644, last_outside=3.3361e-08..4.5964e-08, sum_peak=0.14815..0.1546, sequence_trial_up=0.00019644, sequence_trial_down=0.00065929, sequence_last_up=3.3361e-08, sequence_last_down=1.4859e-07, sequence_sum_peak=0.1546, settle_up_ns=23.336, settle_down_ns=35.939, settle_ns=35.939, residue_up_lsb=0.06286, residue_down_lsb=0.022727, residue_lsb=0.06286, strobe_residue_lsb=0.07099, sequence_settle_ns=38.567, sequence_residue_lsb=0.21097, sum_excursion_mv=154.6
 iv_loop sf_cold_high_supply_high_resistors: ugf_hz=5.912e+07..7.5756e+07, phase_c=-109.09..-102.98, return_word=-2.7677..-1.7353, pm_deg=70.908, ugf_mhz=59.12, gm_db=12.774, return_min_db=-2.7677
 bias_loop sf_cold_high_supply_high_resistors: feedback_error_mv=0.0078917, ugf_hz=2.089e+06, phase_at_ugf=-115.62, pm_deg=64.379, ugf_mhz=2.089, loop_gain_db=71.892
 autozero_loop sf_cold_high_supply_high_resistors: ugf_track=1.5948e+07, phase_track=-87.637, ugf_reset=1.5701e+07, phase_reset=-93.659, pm_deg=86.341, ugf_mhz=15.701
 bias_startup sf_cold_high_supply_high_resistors: startup_source_p_us=4.832, source_p_ua=127.5, startup_reference_us=4.272, startup_source_n_us=5.4686, source_n_ua=127.39, startup_us=5.4686, feedback_v=0.90001
 dac_psrr sf_cold_high_supply_high_resistors: iv_supply_ua=405.32, psrr_db=35.785
+dac_step sf_cold_high_supply_high_resistors vdd=1.98: strobe_error=6.6397e-05..0.00022184, trial_error=7.102e-05..0.00019644, last_outside=3.3361e-08..4.5964e-08, sum_peak=0.14815..0.1546, sequence_trial_up=0.00019644, sequence_trial_down=0.00065929, sequence_last_up=3.3361e-08, sequence_last_down=1.4859e-07, sequence_sum_peak=0.1546, settle_up_ns=23.336, settle_down_ns=35.939, settle_ns=35.939, residue_up_lsb=0.06286, residue_down_lsb=0.022727, residue_lsb=0.06286, strobe_residue_lsb=0.07099, sequence_settle_ns=38.567, sequence_residue_lsb=0.21097, sum_excursion_mv=154.6
 comparator_decision sf_cold_high_supply_high_resistors: first=4.8809e-08..1.98, second=-4.6517e-06..1.98, delay_first=4.6654e-10..4.6688e-10, delay_second=4.975e-10..6.0685e-10, first_level_lsb=-0.5354..-0.53539, second_level_lsb=1.3577..1.3577, level_down=-64.515, overdrive_down_lsb=0.51479, level_up=63.333, overdrive_up_lsb=-0.33306, decision_errors=0, t_decision_ns=0.60685
 switch_resistance sf_cold_high_supply_high_resistors: s1_ron_min_ohm=66.26, s1_ron_max_ohm=68.84, s2_ron_min_ohm=66.657, s2_ron_max_ohm=69.283, ron_max_ohm=69.283
-row dac_inl, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_high_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_high_resistors/spec/dac_linearity/sf_cold_high_supply_high_resistors/run.log
-row dac_inl_stretch, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_high_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_high_resistors/spec/dac_linearity/sf_cold_high_supply_high_resistors/run.log
+row dac_inl, met on the schematic: 0.370799 LSB (at most 1) at sf_cold_high_supply_high_resistors
+row dac_inl_stretch, met on the schematic: 0.370799 LSB (at most 0.5) at sf_cold_high_supply_high_resistors
 row dac_settling, met on the schematic: 35.9388 ns (at most 45) at sf_cold_high_supply_high_resistors
 row iv_amp_phase_margin, met on the schematic: 70.9076 deg (at least 55) at sf_cold_high_supply_high_resistors
 row bias_amp_phase_margin, met on the schematic: 64.3785 deg (at least 55) at sf_cold_high_supply_high_resistors
 row autozero_phase_margin, met on the schematic: 86.341 deg (at least 55) at sf_cold_high_supply_high_resistors
 row bias_startup, met on the schematic: 5.46862 us (at most 10) at sf_cold_high_supply_high_resistors
 row dac_psrr, met on the schematic: 35.7847 dB (at least 30) at sf_cold_high_supply_high_resistors
-row dac_saturation_margin, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_high_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_high_resistors/spec/dac_linearity/sf_cold_high_supply_high_resistors/run.log
-row dac_gain_error, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_high_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_high_resistors/spec/dac_linearity/sf_cold_high_supply_high_resistors/run.log
+row dac_saturation_margin, met on the schematic: 54.1403 mV (at least 15) at sf_cold_high_supply_high_resistors
+row dac_gain_error, missed on the schematic: 0.132911 LSB (at most 0.127) at sf_cold_high_supply_high_resistors
 row dac_step_residue, met on the schematic: 0.0628602 LSB (at most 0.1) at sf_cold_high_supply_high_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 35.9388 ns (at most 45) at sf_cold_high_supply_high_resistors vdd=1.98
 row iv_gain_margin, met on the schematic: 12.7743 dB (at least 10) at sf_cold_high_supply_high_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at sf_cold_high_supply_high_resistors
 row comparator_decision_time, met on the schematic: 0.606853 ns (at most 12) at sf_cold_high_supply_high_resistors
@@ -459,6 +520,7 @@ bias_loop sf_hot_high_supply_low_resistors: feedback_error_mv=-0.072291, ugf_hz=
 autozero_loop sf_hot_high_supply_low_resistors: ugf_track=1.5546e+07, phase_track=-94.393, ugf_reset=1.5458e+07, phase_reset=-98.996, pm_deg=81.004, ugf_mhz=15.458
 bias_startup sf_hot_high_supply_low_resistors: startup_source_p_us=4.3942, source_p_ua=127.5, startup_reference_us=4.116, startup_source_n_us=4.796, source_n_ua=127.37, startup_us=4.796, feedback_v=0.89993
 dac_psrr sf_hot_high_supply_low_resistors: iv_supply_ua=439.64, psrr_db=38.1
+dac_step sf_hot_high_supply_low_resistors vdd=1.98: strobe_error=0.00013187..0.00020565, trial_error=0.00011859..0.00019904, last_outside=2.9417e-08..4.506e-08, sum_peak=0.18234..0.18539, sequence_trial_up=0.00011859, sequence_trial_down=0.00067434, sequence_last_up=2.9417e-08, sequence_last_down=1.526e-07, sequence_sum_peak=0.19271, settle_up_ns=19.392, settle_down_ns=35.035, settle_ns=35.035, residue_up_lsb=0.03795, residue_down_lsb=0.063691, residue_lsb=0.063691, strobe_residue_lsb=0.065809, sequence_settle_ns=42.575, sequence_residue_lsb=0.21579, sum_excursion_mv=192.71
 comparator_decision sf_hot_high_supply_low_resistors: first=1.2983e-07..1.98, second=-2.6966e-05..1.98, delay_first=4.6646e-10..4.811e-10, delay_second=5.0546e-10..6.6322e-10, first_level_lsb=-0.52597, second_level_lsb=1.3761..1.3761, level_down=-64.512, overdrive_down_lsb=0.51246, level_up=63.342, overdrive_up_lsb=-0.34202, decision_errors=0, t_decision_ns=0.66322
 switch_resistance sf_hot_high_supply_low_resistors: s1_ron_min_ohm=90.339, s1_ron_max_ohm=94.855, s2_ron_min_ohm=90.182, s2_ron_max_ohm=94.685, ron_max_ohm=94.855
 row dac_inl, met on the schematic: 0.323091 LSB (at most 1) at sf_hot_high_supply_low_resistors
@@ -472,6 +534,7 @@ row dac_psrr, met on the schematic: 38.1004 dB (at least 30) at sf_hot_high_supp
 row dac_saturation_margin, met on the schematic: 30.4118 mV (at least 15) at sf_hot_high_supply_low_resistors
 row dac_gain_error, met on the schematic: 0.126185 LSB (at most 0.127) at sf_hot_high_supply_low_resistors
 row dac_step_residue, met on the schematic: 0.0636913 LSB (at most 0.1) at sf_hot_high_supply_low_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 35.0351 ns (at most 45) at sf_hot_high_supply_low_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 5.22874 dB (at least 10) at sf_hot_high_supply_low_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at sf_hot_high_supply_low_resistors
 row comparator_decision_time, met on the schematic: 0.663221 ns (at most 12) at sf_hot_high_supply_low_resistors
@@ -491,6 +554,7 @@ bias_loop sf_hot_high_supply_high_resistors: feedback_error_mv=0.034922, ugf_hz=
 autozero_loop sf_hot_high_supply_high_resistors: ugf_track=1.2576e+07, phase_track=-92.195, ugf_reset=1.2502e+07, phase_reset=-97.013, pm_deg=82.987, ugf_mhz=12.502
 bias_startup sf_hot_high_supply_high_resistors: startup_source_p_us=4.6634, source_p_ua=127.52, startup_reference_us=4.0703, startup_source_n_us=5.2703, source_n_ua=127.41, startup_us=5.2703, feedback_v=0.90004
 dac_psrr sf_hot_high_supply_high_resistors: iv_supply_ua=439.7, psrr_db=37.194
+dac_step sf_hot_high_supply_high_resistors vdd=1.98: strobe_error=3.7401e-05..0.00022694, trial_error=5.9723e-05..0.0001896, last_outside=3.1666e-08..5.5262e-08, sum_peak=0.14758..0.15757, sequence_trial_up=0.0001896, sequence_trial_down=0.00069416, sequence_last_up=3.1666e-08, sequence_last_down=1.6086e-07, sequence_sum_peak=0.15757, settle_up_ns=21.641, settle_down_ns=45.237, settle_ns=45.237, residue_up_lsb=0.060671, residue_down_lsb=0.019111, residue_lsb=0.060671, strobe_residue_lsb=0.072621, sequence_settle_ns=50.838, sequence_residue_lsb=0.22213, sum_excursion_mv=157.57
 comparator_decision sf_hot_high_supply_high_resistors: first=1.2993e-07..1.98, second=-1.5917e-05..1.98, delay_first=4.6646e-10..4.8094e-10, delay_second=5.0568e-10..6.6806e-10, first_level_lsb=-0.52718..-0.52718, second_level_lsb=1.3777..1.3777, level_down=-64.531, overdrive_down_lsb=0.53146, level_up=63.352, overdrive_up_lsb=-0.35206, decision_errors=0, t_decision_ns=0.66806
 switch_resistance sf_hot_high_supply_high_resistors: s1_ron_min_ohm=87.915, s1_ron_max_ohm=92.619, s2_ron_min_ohm=87.769, s2_ron_max_ohm=92.507, ron_max_ohm=92.619
 row dac_inl, met on the schematic: 0.337169 LSB (at most 1) at sf_hot_high_supply_high_resistors
@@ -504,6 +568,7 @@ row dac_psrr, met on the schematic: 37.194 dB (at least 30) at sf_hot_high_suppl
 row dac_saturation_margin, met on the schematic: 59.5087 mV (at least 15) at sf_hot_high_supply_high_resistors
 row dac_gain_error, met on the schematic: 0.087996 LSB (at most 0.127) at sf_hot_high_supply_high_resistors
 row dac_step_residue, met on the schematic: 0.060671 LSB (at most 0.1) at sf_hot_high_supply_high_resistors
+row dac_settling_slow_hot_high_supply, missed on the schematic: 45.2375 ns (at most 45) at sf_hot_high_supply_high_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 7.96862 dB (at least 10) at sf_hot_high_supply_high_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at sf_hot_high_supply_high_resistors
 row comparator_decision_time, met on the schematic: 0.66806 ns (at most 12) at sf_hot_high_supply_high_resistors
@@ -523,6 +588,7 @@ bias_loop fs_cold_low_supply_low_resistors: feedback_error_mv=-0.14135, ugf_hz=1
 autozero_loop fs_cold_low_supply_low_resistors: ugf_track=1.6911e+07, phase_track=-101.63, ugf_reset=1.6701e+07, phase_reset=-106.34, pm_deg=73.66, ugf_mhz=16.701
 bias_startup fs_cold_low_supply_low_resistors: startup_source_p_us=4.9825, source_p_ua=127.5, startup_reference_us=5.0779, startup_source_n_us=6.4479, source_n_ua=127.33, startup_us=6.4479, feedback_v=0.89986
 dac_psrr fs_cold_low_supply_low_resistors: iv_supply_ua=386.91, psrr_db=34.498
+dac_step fs_cold_low_supply_low_resistors vdd=1.98: strobe_error=6.6591e-05..7.7913e-05, trial_error=5.3762e-05..7.0752e-05, last_outside=2.6809e-08..3.8951e-08, sum_peak=0.14575..0.16774, sequence_trial_up=7.0752e-05, sequence_trial_down=0.00070862, sequence_last_up=2.6809e-08, sequence_last_down=1.4377e-07, sequence_sum_peak=0.16774, settle_up_ns=16.784, settle_down_ns=28.926, settle_ns=28.926, residue_up_lsb=0.022641, residue_down_lsb=0.017204, residue_lsb=0.022641, strobe_residue_lsb=0.024932, sequence_settle_ns=33.742, sequence_residue_lsb=0.22676, sum_excursion_mv=167.74
 comparator_decision fs_cold_low_supply_low_resistors: first=-1.7178e-07..1.62, second=3.041e-05..1.62, delay_first=6.5711e-10..6.8869e-10, delay_second=7.1069e-10..7.9763e-10, first_level_lsb=-0.54466..-0.54466, second_level_lsb=1.4021..1.4021, level_down=-64.533, overdrive_down_lsb=0.53332, level_up=63.342, overdrive_up_lsb=-0.34159, decision_errors=0, t_decision_ns=0.79763
 switch_resistance fs_cold_low_supply_low_resistors: s1_ron_min_ohm=87.746, s1_ron_max_ohm=92.3, s2_ron_min_ohm=89.218, s2_ron_max_ohm=93.83, ron_max_ohm=93.83
 row dac_inl, met on the schematic: 0.137695 LSB (at most 1) at fs_cold_low_supply_low_resistors
@@ -536,6 +602,7 @@ row dac_psrr, met on the schematic: 34.498 dB (at least 30) at fs_cold_low_suppl
 row dac_saturation_margin, met on the schematic: 75.9982 mV (at least 15) at fs_cold_low_supply_low_resistors
 row dac_gain_error, met on the schematic: 0.0791367 LSB (at most 0.127) at fs_cold_low_supply_low_resistors
 row dac_step_residue, met on the schematic: 0.0943791 LSB (at most 0.1) at fs_cold_low_supply_low_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 28.9264 ns (at most 45) at fs_cold_low_supply_low_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 3.35112 dB (at least 10) at fs_cold_low_supply_low_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at fs_cold_low_supply_low_resistors
 row comparator_decision_time, met on the schematic: 0.797626 ns (at most 12) at fs_cold_low_supply_low_resistors
@@ -555,6 +622,7 @@ bias_loop fs_cold_low_supply_high_resistors: feedback_error_mv=0.0068901, ugf_hz
 autozero_loop fs_cold_low_supply_high_resistors: ugf_track=1.3865e+07, phase_track=-97.216, ugf_reset=1.3672e+07, phase_reset=-102.23, pm_deg=77.771, ugf_mhz=13.672
 bias_startup fs_cold_low_supply_high_resistors: startup_source_p_us=4.8202, source_p_ua=127.52, startup_reference_us=4.9802, startup_source_n_us=6.8787, source_n_ua=127.37, startup_us=6.8787, feedback_v=0.90001
 dac_psrr fs_cold_low_supply_high_resistors: iv_supply_ua=386.96, psrr_db=33.024
+dac_step fs_cold_low_supply_high_resistors vdd=1.98: strobe_error=0.00012964..0.00025159, trial_error=0.00010653..0.00022789, last_outside=3.1451e-08..4.6566e-08, sum_peak=0.1334..0.14438, sequence_trial_up=0.00010653, sequence_trial_down=0.00084185, sequence_last_up=3.1451e-08, sequence_last_down=1.5139e-07, sequence_sum_peak=0.14438, settle_up_ns=21.426, settle_down_ns=36.541, settle_ns=36.541, residue_up_lsb=0.03409, residue_down_lsb=0.072926, residue_lsb=0.072926, strobe_residue_lsb=0.080507, sequence_settle_ns=41.367, sequence_residue_lsb=0.26939, sum_excursion_mv=144.38
 comparator_decision fs_cold_low_supply_high_resistors: first=-1.4119e-07..1.62, second=3.0047e-05..1.62, delay_first=6.5711e-10..6.8576e-10, delay_second=7.1083e-10..7.976e-10, first_level_lsb=-0.54741..-0.54741, second_level_lsb=1.3977..1.3977, level_down=-64.548, overdrive_down_lsb=0.54823, level_up=63.358, overdrive_up_lsb=-0.35823, decision_errors=0, t_decision_ns=0.7976
 switch_resistance fs_cold_low_supply_high_resistors: s1_ron_min_ohm=84.336, s1_ron_max_ohm=89.069, s2_ron_min_ohm=85.373, s2_ron_max_ohm=90.151, ron_max_ohm=90.151
 row dac_inl, met on the schematic: 0.134947 LSB (at most 1) at fs_cold_low_supply_high_resistors
@@ -568,6 +636,7 @@ row dac_psrr, met on the schematic: 33.0237 dB (at least 30) at fs_cold_low_supp
 row dac_saturation_margin, met on the schematic: 71.4458 mV (at least 15) at fs_cold_low_supply_high_resistors
 row dac_gain_error, met on the schematic: 0.0378077 LSB (at most 0.127) at fs_cold_low_supply_high_resistors
 row dac_step_residue, missed on the schematic: 0.141711 LSB (at most 0.1) at fs_cold_low_supply_high_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 36.5411 ns (at most 45) at fs_cold_low_supply_high_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 6.45183 dB (at least 10) at fs_cold_low_supply_high_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at fs_cold_low_supply_high_resistors
 row comparator_decision_time, met on the schematic: 0.797597 ns (at most 12) at fs_cold_low_supply_high_resistors
@@ -587,6 +656,7 @@ bias_loop fs_hot_low_supply_low_resistors: feedback_error_mv=-0.097733, ugf_hz=1
 autozero_loop fs_hot_low_supply_low_resistors: ugf_track=1.3862e+07, phase_track=-100.96, ugf_reset=1.3741e+07, phase_reset=-104.92, pm_deg=75.084, ugf_mhz=13.741
 bias_startup fs_hot_low_supply_low_resistors: startup_source_p_us=4.7402, source_p_ua=127.49, startup_reference_us=4.4602, startup_source_n_us=5.5685, source_n_ua=127.35, startup_us=5.5685, feedback_v=0.8999
 dac_psrr fs_hot_low_supply_low_resistors: iv_supply_ua=444.06, psrr_db=34.907
+dac_step fs_hot_low_supply_low_resistors vdd=1.98: strobe_error=5.7886e-05..7.392e-05, trial_error=5.9156e-05..6.1951e-05, last_outside=3.0506e-08..4.5362e-08, sum_peak=0.19379..0.19775, sequence_trial_up=6.1951e-05, sequence_trial_down=0.0007684, sequence_last_up=3.0506e-08, sequence_last_down=1.5269e-07, sequence_sum_peak=0.19775, settle_up_ns=20.481, settle_down_ns=35.337, settle_ns=35.337, residue_up_lsb=0.019824, residue_down_lsb=0.01893, residue_lsb=0.019824, strobe_residue_lsb=0.023654, sequence_settle_ns=42.661, sequence_residue_lsb=0.24589, sum_excursion_mv=197.75
 comparator_decision fs_hot_low_supply_low_resistors: first=1.2761e-07..1.62, second=-1.7583e-05..1.62, delay_first=6.5339e-10..6.76e-10, delay_second=6.9961e-10..8.123e-10, first_level_lsb=-0.53461..-0.53461, second_level_lsb=1.4166..1.4166, level_down=-64.533, overdrive_down_lsb=0.53307, level_up=63.356, overdrive_up_lsb=-0.35606, decision_errors=0, t_decision_ns=0.8123
 switch_resistance fs_hot_low_supply_low_resistors: s1_ron_min_ohm=117.01, s1_ron_max_ohm=123.99, s2_ron_min_ohm=119.54, s2_ron_max_ohm=126, ron_max_ohm=126
 row dac_inl, met on the schematic: 0.177339 LSB (at most 1) at fs_hot_low_supply_low_resistors
@@ -600,6 +670,7 @@ row dac_psrr, met on the schematic: 34.9067 dB (at least 30) at fs_hot_low_suppl
 row dac_saturation_margin, met on the schematic: 57.2885 mV (at least 15) at fs_hot_low_supply_low_resistors
 row dac_gain_error, met on the schematic: 0.115087 LSB (at most 0.127) at fs_hot_low_supply_low_resistors
 row dac_step_residue, met on the schematic: 0.0983203 LSB (at most 0.1) at fs_hot_low_supply_low_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 35.3365 ns (at most 45) at fs_hot_low_supply_low_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 5.47471 dB (at least 10) at fs_hot_low_supply_low_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at fs_hot_low_supply_low_resistors
 row comparator_decision_time, met on the schematic: 0.812303 ns (at most 12) at fs_hot_low_supply_low_resistors
@@ -619,6 +690,7 @@ bias_loop fs_hot_low_supply_high_resistors: feedback_error_mv=0.036878, ugf_hz=1
 autozero_loop fs_hot_low_supply_high_resistors: ugf_track=1.132e+07, phase_track=-97.048, ugf_reset=1.121e+07, phase_reset=-101.24, pm_deg=78.763, ugf_mhz=11.21
 bias_startup fs_hot_low_supply_high_resistors: startup_source_p_us=4.6997, source_p_ua=127.51, startup_reference_us=4.6198, startup_source_n_us=6.0498, source_n_ua=127.4, startup_us=6.0498, feedback_v=0.90004
 dac_psrr fs_hot_low_supply_high_resistors: iv_supply_ua=444.1, psrr_db=35.067
+dac_step fs_hot_low_supply_high_resistors vdd=1.98: strobe_error=0.00013059..0.00013566, trial_error=9.4969e-05..0.00010546, last_outside=3.9774e-08..5.5741e-08, sum_peak=0.15576..0.16096, sequence_trial_up=0.00010546, sequence_trial_down=0.00079751, sequence_last_up=3.9774e-08, sequence_last_down=1.6109e-07, sequence_sum_peak=0.16096, settle_up_ns=29.749, settle_down_ns=45.716, settle_ns=45.716, residue_up_lsb=0.033747, residue_down_lsb=0.03039, residue_lsb=0.033747, strobe_residue_lsb=0.04341, sequence_settle_ns=51.062, sequence_residue_lsb=0.2552, sum_excursion_mv=160.96
 comparator_decision fs_hot_low_supply_high_resistors: first=1.2762e-07..1.62, second=-1.7031e-05..1.62, delay_first=6.534e-10..6.7347e-10, delay_second=7.0228e-10..8.1653e-10, first_level_lsb=-0.53636..-0.53636, second_level_lsb=1.4101..1.4101, level_down=-64.544, overdrive_down_lsb=0.54378, level_up=63.38, overdrive_up_lsb=-0.38004, decision_errors=0, t_decision_ns=0.81653
 switch_resistance fs_hot_low_supply_high_resistors: s1_ron_min_ohm=112.62, s1_ron_max_ohm=119.82, s2_ron_min_ohm=114.41, s2_ron_max_ohm=121.26, ron_max_ohm=121.26
 row dac_inl, met on the schematic: 0.138063 LSB (at most 1) at fs_hot_low_supply_high_resistors
@@ -632,6 +704,7 @@ row dac_psrr, met on the schematic: 35.0671 dB (at least 30) at fs_hot_low_suppl
 row dac_saturation_margin, met on the schematic: 74.5345 mV (at least 15) at fs_hot_low_supply_high_resistors
 row dac_gain_error, met on the schematic: 0.0686563 LSB (at most 0.127) at fs_hot_low_supply_high_resistors
 row dac_step_residue, missed on the schematic: 0.129589 LSB (at most 0.1) at fs_hot_low_supply_high_resistors
+row dac_settling_slow_hot_high_supply, missed on the schematic: 45.7157 ns (at most 45) at fs_hot_low_supply_high_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 8.72068 dB (at least 10) at fs_hot_low_supply_high_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at fs_hot_low_supply_high_resistors
 row comparator_decision_time, met on the schematic: 0.816531 ns (at most 12) at fs_hot_low_supply_high_resistors
@@ -651,6 +724,7 @@ bias_loop fs_cold_high_supply_low_resistors: feedback_error_mv=-0.075367, ugf_hz
 autozero_loop fs_cold_high_supply_low_resistors: ugf_track=1.8652e+07, phase_track=-96.48, ugf_reset=1.8491e+07, phase_reset=-101.92, pm_deg=78.077, ugf_mhz=18.491
 bias_startup fs_cold_high_supply_low_resistors: startup_source_p_us=4.1295, source_p_ua=127.53, startup_reference_us=4.2372, startup_source_n_us=5.4672, source_n_ua=127.29, startup_us=5.4672, feedback_v=0.89992
 dac_psrr fs_cold_high_supply_low_resistors: iv_supply_ua=470.05, psrr_db=39.892
+dac_step fs_cold_high_supply_low_resistors vdd=1.98: strobe_error=6.6591e-05..7.7913e-05, trial_error=5.3762e-05..7.0752e-05, last_outside=2.6809e-08..3.8951e-08, sum_peak=0.14575..0.16774, sequence_trial_up=7.0752e-05, sequence_trial_down=0.00070862, sequence_last_up=2.6809e-08, sequence_last_down=1.4377e-07, sequence_sum_peak=0.16774, settle_up_ns=16.784, settle_down_ns=28.926, settle_ns=28.926, residue_up_lsb=0.022641, residue_down_lsb=0.017204, residue_lsb=0.022641, strobe_residue_lsb=0.024932, sequence_settle_ns=33.742, sequence_residue_lsb=0.22676, sum_excursion_mv=167.74
 comparator_decision fs_cold_high_supply_low_resistors: first=3.0939e-07..1.98, second=-1.4319e-05..1.98, delay_first=4.3607e-10..4.4297e-10, delay_second=4.5589e-10..5.6236e-10, first_level_lsb=-0.54449, second_level_lsb=1.3308..1.3309, level_down=-64.542, overdrive_down_lsb=0.54208, level_up=63.287, overdrive_up_lsb=-0.28704, decision_errors=0, t_decision_ns=0.56236
 switch_resistance fs_cold_high_supply_low_resistors: s1_ron_min_ohm=70.953, s1_ron_max_ohm=75.097, s2_ron_min_ohm=71.697, s2_ron_max_ohm=75.867, ron_max_ohm=75.867
 row dac_inl, met on the schematic: 0.252854 LSB (at most 1) at fs_cold_high_supply_low_resistors
@@ -664,6 +738,7 @@ row dac_psrr, met on the schematic: 39.8923 dB (at least 30) at fs_cold_high_sup
 row dac_saturation_margin, met on the schematic: 76.8847 mV (at least 15) at fs_cold_high_supply_low_resistors
 row dac_gain_error, met on the schematic: 0.114523 LSB (at most 0.127) at fs_cold_high_supply_low_resistors
 row dac_step_residue, met on the schematic: 0.0226405 LSB (at most 0.1) at fs_cold_high_supply_low_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 28.9264 ns (at most 45) at fs_cold_high_supply_low_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 5.52227 dB (at least 10) at fs_cold_high_supply_low_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at fs_cold_high_supply_low_resistors
 row comparator_decision_time, met on the schematic: 0.562358 ns (at most 12) at fs_cold_high_supply_low_resistors
@@ -683,6 +758,7 @@ bias_loop fs_cold_high_supply_high_resistors: feedback_error_mv=0.0044847, ugf_h
 autozero_loop fs_cold_high_supply_high_resistors: ugf_track=1.5207e+07, phase_track=-93.667, ugf_reset=1.5064e+07, phase_reset=-99.418, pm_deg=80.582, ugf_mhz=15.064
 bias_startup fs_cold_high_supply_high_resistors: startup_source_p_us=4.0379, source_p_ua=127.54, startup_reference_us=4.3257, startup_source_n_us=6.0257, source_n_ua=127.31, startup_us=6.0257, feedback_v=0.90001
 dac_psrr fs_cold_high_supply_high_resistors: iv_supply_ua=470.1, psrr_db=38.275
+dac_step fs_cold_high_supply_high_resistors vdd=1.98: strobe_error=0.00012964..0.00025159, trial_error=0.00010653..0.00022789, last_outside=3.1451e-08..4.6566e-08, sum_peak=0.1334..0.14438, sequence_trial_up=0.00010653, sequence_trial_down=0.00084185, sequence_last_up=3.1451e-08, sequence_last_down=1.5139e-07, sequence_sum_peak=0.14438, settle_up_ns=21.426, settle_down_ns=36.541, settle_ns=36.541, residue_up_lsb=0.03409, residue_down_lsb=0.072926, residue_lsb=0.072926, strobe_residue_lsb=0.080507, sequence_settle_ns=41.367, sequence_residue_lsb=0.26939, sum_excursion_mv=144.38
 comparator_decision fs_cold_high_supply_high_resistors: first=3.0938e-07..1.98, second=-7.5142e-06..1.98, delay_first=4.3607e-10..4.4518e-10, delay_second=4.565e-10..5.7284e-10, first_level_lsb=-0.54712..-0.54712, second_level_lsb=1.3233..1.3233, level_down=-64.552, overdrive_down_lsb=0.55191, level_up=63.286, overdrive_up_lsb=-0.28601, decision_errors=0, t_decision_ns=0.57284
 switch_resistance fs_cold_high_supply_high_resistors: s1_ron_min_ohm=69.326, s1_ron_max_ohm=73.532, s2_ron_min_ohm=69.721, s2_ron_max_ohm=73.948, ron_max_ohm=73.948
 row dac_inl, met on the schematic: 0.271046 LSB (at most 1) at fs_cold_high_supply_high_resistors
@@ -696,6 +772,7 @@ row dac_psrr, met on the schematic: 38.2747 dB (at least 30) at fs_cold_high_sup
 row dac_saturation_margin, met on the schematic: 72.2264 mV (at least 15) at fs_cold_high_supply_high_resistors
 row dac_gain_error, met on the schematic: 0.0914958 LSB (at most 0.127) at fs_cold_high_supply_high_resistors
 row dac_step_residue, met on the schematic: 0.0729256 LSB (at most 0.1) at fs_cold_high_supply_high_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 36.5411 ns (at most 45) at fs_cold_high_supply_high_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 8.77602 dB (at least 10) at fs_cold_high_supply_high_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at fs_cold_high_supply_high_resistors
 row comparator_decision_time, met on the schematic: 0.57284 ns (at most 12) at fs_cold_high_supply_high_resistors
@@ -715,6 +792,7 @@ bias_loop fs_hot_high_supply_low_resistors: feedback_error_mv=-0.075349, ugf_hz=
 autozero_loop fs_hot_high_supply_low_resistors: ugf_track=1.4925e+07, phase_track=-97.564, ugf_reset=1.4845e+07, phase_reset=-101.95, pm_deg=78.048, ugf_mhz=14.845
 bias_startup fs_hot_high_supply_low_resistors: startup_source_p_us=4.154, source_p_ua=127.53, startup_reference_us=4.186, startup_source_n_us=5.196, source_n_ua=127.31, startup_us=5.196, feedback_v=0.89992
 dac_psrr fs_hot_high_supply_low_resistors: iv_supply_ua=513.47, psrr_db=39.286
+dac_step fs_hot_high_supply_low_resistors vdd=1.98: strobe_error=5.7886e-05..7.392e-05, trial_error=5.9156e-05..6.1951e-05, last_outside=3.0506e-08..4.5362e-08, sum_peak=0.19379..0.19775, sequence_trial_up=6.1951e-05, sequence_trial_down=0.0007684, sequence_last_up=3.0506e-08, sequence_last_down=1.5269e-07, sequence_sum_peak=0.19775, settle_up_ns=20.481, settle_down_ns=35.337, settle_ns=35.337, residue_up_lsb=0.019824, residue_down_lsb=0.01893, residue_lsb=0.019824, strobe_residue_lsb=0.023654, sequence_settle_ns=42.661, sequence_residue_lsb=0.24589, sum_excursion_mv=197.75
 comparator_decision fs_hot_high_supply_low_resistors: first=1.2583e-08..1.98, second=-6.7715e-05..1.98, delay_first=4.5487e-10..4.7563e-10, delay_second=4.871e-10..6.2197e-10, first_level_lsb=-0.53438..-0.53438, second_level_lsb=1.3496..1.3496, level_down=-64.532, overdrive_down_lsb=0.53231, level_up=63.307, overdrive_up_lsb=-0.30692, decision_errors=0, t_decision_ns=0.62197
 switch_resistance fs_hot_high_supply_low_resistors: s1_ron_min_ohm=94.077, s1_ron_max_ohm=100.49, s2_ron_min_ohm=95.002, s2_ron_max_ohm=101.36, ron_max_ohm=101.36
 row dac_inl, met on the schematic: 0.251825 LSB (at most 1) at fs_hot_high_supply_low_resistors
@@ -728,6 +806,7 @@ row dac_psrr, met on the schematic: 39.2862 dB (at least 30) at fs_hot_high_supp
 row dac_saturation_margin, met on the schematic: 87.0582 mV (at least 15) at fs_hot_high_supply_low_resistors
 row dac_gain_error, missed on the schematic: 0.137298 LSB (at most 0.127) at fs_hot_high_supply_low_resistors
 row dac_step_residue, met on the schematic: 0.0198243 LSB (at most 0.1) at fs_hot_high_supply_low_resistors
+row dac_settling_slow_hot_high_supply, met on the schematic: 35.3365 ns (at most 45) at fs_hot_high_supply_low_resistors vdd=1.98
 row iv_gain_margin, missed on the schematic: 6.893 dB (at least 10) at fs_hot_high_supply_low_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at fs_hot_high_supply_low_resistors
 row comparator_decision_time, met on the schematic: 0.621972 ns (at most 12) at fs_hot_high_supply_low_resistors
@@ -747,6 +826,7 @@ bias_loop fs_hot_high_supply_high_resistors: feedback_error_mv=0.029863, ugf_hz=
 autozero_loop fs_hot_high_supply_high_resistors: ugf_track=1.215e+07, phase_track=-94.925, ugf_reset=1.2078e+07, phase_reset=-99.551, pm_deg=80.449, ugf_mhz=12.078
 bias_startup fs_hot_high_supply_high_resistors: startup_source_p_us=4.0624, source_p_ua=127.54, startup_reference_us=4.2984, startup_source_n_us=5.7484, source_n_ua=127.34, startup_us=5.7484, feedback_v=0.90003
 dac_psrr fs_hot_high_supply_high_resistors: iv_supply_ua=513.51, psrr_db=38.498
+dac_step fs_hot_high_supply_high_resistors vdd=1.98: strobe_error=0.00013059..0.00013566, trial_error=9.4969e-05..0.00010546, last_outside=3.9774e-08..5.5741e-08, sum_peak=0.15576..0.16096, sequence_trial_up=0.00010546, sequence_trial_down=0.00079751, sequence_last_up=3.9774e-08, sequence_last_down=1.6109e-07, sequence_sum_peak=0.16096, settle_up_ns=29.749, settle_down_ns=45.716, settle_ns=45.716, residue_up_lsb=0.033747, residue_down_lsb=0.03039, residue_lsb=0.033747, strobe_residue_lsb=0.04341, sequence_settle_ns=51.062, sequence_residue_lsb=0.2552, sum_excursion_mv=160.96
 comparator_decision fs_hot_high_supply_high_resistors: first=1.2587e-08..1.98, second=-6.718e-05..1.98, delay_first=4.5488e-10..4.7357e-10, delay_second=4.8746e-10..7.6881e-10, first_level_lsb=-0.53599..-0.53599, second_level_lsb=1.3437..1.3437, level_down=-64.546, overdrive_down_lsb=0.5464, level_up=63.31, overdrive_up_lsb=-0.30956, decision_errors=0, t_decision_ns=0.76881
 switch_resistance fs_hot_high_supply_high_resistors: s1_ron_min_ohm=91.656, s1_ron_max_ohm=98.159, s2_ron_min_ohm=92.305, s2_ron_max_ohm=98.789, ron_max_ohm=98.789
 row dac_inl, met on the schematic: 0.261749 LSB (at most 1) at fs_hot_high_supply_high_resistors
@@ -760,6 +840,7 @@ row dac_psrr, met on the schematic: 38.4978 dB (at least 30) at fs_hot_high_supp
 row dac_saturation_margin, met on the schematic: 85.2205 mV (at least 15) at fs_hot_high_supply_high_resistors
 row dac_gain_error, met on the schematic: 0.108077 LSB (at most 0.127) at fs_hot_high_supply_high_resistors
 row dac_step_residue, met on the schematic: 0.0337469 LSB (at most 0.1) at fs_hot_high_supply_high_resistors
+row dac_settling_slow_hot_high_supply, missed on the schematic: 45.7157 ns (at most 45) at fs_hot_high_supply_high_resistors vdd=1.98
 row iv_gain_margin, met on the schematic: 10.5301 dB (at least 10) at fs_hot_high_supply_high_resistors
 row comparator_decision, met on the schematic: 0 (at most 0) at fs_hot_high_supply_high_resistors
 row comparator_decision_time, met on the schematic: 0.768809 ns (at most 12) at fs_hot_high_supply_high_resistors
@@ -794,6 +875,11 @@ Not a sign-off. Schematic of sample_hold; runs in build/crossings/fast_hot/spec
 ## Misses
 
 - slow_cold_high_supply: row iv_gain_margin, missed on the schematic: 7.40642 dB (at least 10) at slow_cold_high_supply
+- slow_hot_high_supply: row dac_settling, missed on the schematic: 45.327 ns (at most 45) at slow_hot_high_supply
+- slow_hot_high_supply: row dac_settling_slow_hot_high_supply, missed on the schematic: 45.327 ns (at most 45) at slow_hot_high_supply vdd=1.98
+- slow_hot_high_supply: row iv_gain_margin, missed on the schematic: 7.28464 dB (at least 10) at slow_hot_high_supply
+- slow_hot_high_supply: row comparator_decision, missed on the schematic: 1 (at most 0) at slow_hot_high_supply
+- slow_hot_high_supply: row comparator_decision_time, missed on the schematic: 16.4172 ns (at most 12) at slow_hot_high_supply
 - typical_cold_low_supply: row iv_gain_margin, missed on the schematic: 6.33799 dB (at least 10) at typical_cold_low_supply
 - typical_cold_high_supply: row iv_gain_margin, missed on the schematic: 7.37519 dB (at least 10) at typical_cold_high_supply
 - typical_hot_low_supply: row iv_gain_margin, missed on the schematic: 5.58848 dB (at least 10) at typical_hot_low_supply
@@ -803,18 +889,14 @@ Not a sign-off. Schematic of sample_hold; runs in build/crossings/fast_hot/spec
 - sf_cold_low_supply_low_resistors: row dac_gain_error, missed on the schematic: 0.352097 LSB (at most 0.127) at sf_cold_low_supply_low_resistors
 - sf_cold_low_supply_high_resistors: row dac_gain_error, missed on the schematic: 0.129991 LSB (at most 0.127) at sf_cold_low_supply_high_resistors
 - sf_hot_low_supply_low_resistors: row iv_gain_margin, missed on the schematic: 5.58227 dB (at least 10) at sf_hot_low_supply_low_resistors
+- sf_hot_low_supply_high_resistors: row dac_settling_slow_hot_high_supply, missed on the schematic: 45.2375 ns (at most 45) at sf_hot_low_supply_high_resistors vdd=1.98
 - sf_hot_low_supply_high_resistors: row iv_gain_margin, missed on the schematic: 8.9099 dB (at least 10) at sf_hot_low_supply_high_resistors
-- sf_cold_high_supply_low_resistors: row dac_inl, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_low_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_low_resistors/spec/dac_linearity/sf_cold_high_supply_low_resistors/run.log
-- sf_cold_high_supply_low_resistors: row dac_inl_stretch, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_low_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_low_resistors/spec/dac_linearity/sf_cold_high_supply_low_resistors/run.log
-- sf_cold_high_supply_low_resistors: row dac_saturation_margin, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_low_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_low_resistors/spec/dac_linearity/sf_cold_high_supply_low_resistors/run.log
-- sf_cold_high_supply_low_resistors: row dac_gain_error, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_low_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_low_resistors/spec/dac_linearity/sf_cold_high_supply_low_resistors/run.log
+- sf_cold_high_supply_low_resistors: row dac_gain_error, missed on the schematic: 0.167819 LSB (at most 0.127) at sf_cold_high_supply_low_resistors
 - sf_cold_high_supply_low_resistors: row iv_gain_margin, missed on the schematic: 9.65214 dB (at least 10) at sf_cold_high_supply_low_resistors
-- sf_cold_high_supply_high_resistors: row dac_inl, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_high_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_high_resistors/spec/dac_linearity/sf_cold_high_supply_high_resistors/run.log
-- sf_cold_high_supply_high_resistors: row dac_inl_stretch, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_high_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_high_resistors/spec/dac_linearity/sf_cold_high_supply_high_resistors/run.log
-- sf_cold_high_supply_high_resistors: row dac_saturation_margin, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_high_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_high_resistors/spec/dac_linearity/sf_cold_high_supply_high_resistors/run.log
-- sf_cold_high_supply_high_resistors: row dac_gain_error, not measured: 1 of 1 runs gave no value: at sf_cold_high_supply_high_resistors, ngspice had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/sf_cold_high_supply_high_resistors/spec/dac_linearity/sf_cold_high_supply_high_resistors/run.log
+- sf_cold_high_supply_high_resistors: row dac_gain_error, missed on the schematic: 0.132911 LSB (at most 0.127) at sf_cold_high_supply_high_resistors
 - sf_hot_high_supply_low_resistors: row iv_gain_margin, missed on the schematic: 5.22874 dB (at least 10) at sf_hot_high_supply_low_resistors
 - sf_hot_high_supply_high_resistors: row dac_settling, missed on the schematic: 45.2375 ns (at most 45) at sf_hot_high_supply_high_resistors
+- sf_hot_high_supply_high_resistors: row dac_settling_slow_hot_high_supply, missed on the schematic: 45.2375 ns (at most 45) at sf_hot_high_supply_high_resistors vdd=1.98
 - sf_hot_high_supply_high_resistors: row iv_gain_margin, missed on the schematic: 7.96862 dB (at least 10) at sf_hot_high_supply_high_resistors
 - fs_cold_low_supply_low_resistors: row iv_gain_margin, missed on the schematic: 3.35112 dB (at least 10) at fs_cold_low_supply_low_resistors
 - fs_cold_low_supply_high_resistors: row dac_step_residue, missed on the schematic: 0.141711 LSB (at most 0.1) at fs_cold_low_supply_high_resistors
@@ -822,6 +904,7 @@ Not a sign-off. Schematic of sample_hold; runs in build/crossings/fast_hot/spec
 - fs_hot_low_supply_low_resistors: row iv_amp_phase_margin, missed on the schematic: 49.7427 deg (at least 55) at fs_hot_low_supply_low_resistors
 - fs_hot_low_supply_low_resistors: row iv_gain_margin, missed on the schematic: 5.47471 dB (at least 10) at fs_hot_low_supply_low_resistors
 - fs_hot_low_supply_high_resistors: row dac_step_residue, missed on the schematic: 0.129589 LSB (at most 0.1) at fs_hot_low_supply_high_resistors
+- fs_hot_low_supply_high_resistors: row dac_settling_slow_hot_high_supply, missed on the schematic: 45.7157 ns (at most 45) at fs_hot_low_supply_high_resistors vdd=1.98
 - fs_hot_low_supply_high_resistors: row iv_gain_margin, missed on the schematic: 8.72068 dB (at least 10) at fs_hot_low_supply_high_resistors
 - fs_cold_high_supply_low_resistors: row iv_gain_margin, missed on the schematic: 5.52227 dB (at least 10) at fs_cold_high_supply_low_resistors
 - fs_cold_high_supply_high_resistors: row iv_gain_margin, missed on the schematic: 8.77602 dB (at least 10) at fs_cold_high_supply_high_resistors
@@ -829,8 +912,8 @@ Not a sign-off. Schematic of sample_hold; runs in build/crossings/fast_hot/spec
 - fs_hot_high_supply_low_resistors: row dac_gain_error, missed on the schematic: 0.137298 LSB (at most 0.127) at fs_hot_high_supply_low_resistors
 - fs_hot_high_supply_low_resistors: row iv_gain_margin, missed on the schematic: 6.893 dB (at least 10) at fs_hot_high_supply_low_resistors
 - fs_hot_high_supply_high_resistors: row dac_settling, missed on the schematic: 45.7157 ns (at most 45) at fs_hot_high_supply_high_resistors
+- fs_hot_high_supply_high_resistors: row dac_settling_slow_hot_high_supply, missed on the schematic: 45.7157 ns (at most 45) at fs_hot_high_supply_high_resistors vdd=1.98
 
 ## Runs without figures
 
-- dac_linearity at sf_cold_high_supply_low_resistors
-- dac_linearity at sf_cold_high_supply_high_resistors
+None.

@@ -1,4 +1,4 @@
-.. written by measure/datasheet.py from the sign-off run "clean-clone CI run of 26 Dec 2026 on f227c63" in /tmp/ci_clone/build/signoff
+.. written by measure/datasheet.py from the sign-off run "clean-clone CI run of 27 Dec 2026 on e5dd7ac" in /tmp/ci_clone/build/signoff
 
 .. list-table:: Electrical characteristics
    :header-rows: 1
@@ -21,7 +21,7 @@
      - at most 1
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - eight code-centre DC inputs, worst code error
      - 0
      - 0
@@ -30,7 +30,7 @@
      - at most 1
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - code move of four inputs under a 30 mVpp 1 MHz square wave on VDD
      - 0
      - 0
@@ -39,7 +39,7 @@
      - at most 1
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - supply power of the transistor converter at 1 MS/s
      - 1.776
      - 1.776
@@ -48,7 +48,7 @@
      - at most 2.4
      - mW
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - self-checking bench around the model, failed checks
      - 0
      - 0
@@ -57,7 +57,7 @@
      - at most 0
      - count
      - logic simulation
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - outputs unknown after reset, in Icarus
      - 0
      - 0
@@ -66,7 +66,7 @@
      - at most 0
      - count
      - logic simulation
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - the self-checking bench in Icarus, failed checks
      - 0
      - 0
@@ -75,7 +75,7 @@
      - at most 0 (stretch)
      - count
      - logic simulation
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - routed logic, router and DRC violations
      - 0
      - 0
@@ -84,7 +84,7 @@
      - at most 0
      - count
      - logic flow, routed sky130_fd_sc_hd
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - worst setup or hold slack, slow Liberty corner, 5% derate
      - 0.1791
      - 0.1791
@@ -93,7 +93,7 @@
      - at least 0
      - ns
      - logic flow, routed sky130_fd_sc_hd
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - worst setup or hold slack, fast Liberty corner, 5% derate
      - 0.1817
      - 0.1817
@@ -102,7 +102,7 @@
      - at least 0
      - ns
      - logic flow, routed sky130_fd_sc_hd
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - model SNDR, 1024-point FFT of a -0.5 dBFS 31-cycle sine
      - 48.86
      - 49.13
@@ -111,7 +111,7 @@
      - at least 39
      - dB
      - real-number model
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - model SNDR, stretch
      - 48.86
      - 49.13
@@ -120,25 +120,16 @@
      - at least 44 (stretch)
      - dB
      - real-number model
-     - clean-clone CI run of 26 Dec 2026 on f227c63
-   * - model DAC levels against the transistor DAC, worst code
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
+   * - model DAC levels against the extracted transistor DAC, worst code
      - 0.02743
      - 0.02776
      - 0.03235
      - five corners
-     - at most 0.5
+     - at most 0.25
      - LSB
-     - real-number model
-     - clean-clone CI run of 26 Dec 2026 on f227c63
-   * - model DAC levels against the transistor DAC, stretch
-     - 0.02743
-     - 0.02776
-     - 0.03235
-     - five corners
-     - at most 0.25 (stretch)
-     - LSB
-     - real-number model
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - real-number model against a transistor sweep, DAC halves extracted
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - DAC \|DNL\| over 256 codes, monotonic, 20 mismatch samples
      - 0.06763
      - 0.1537
@@ -147,7 +138,7 @@
      - at most 0.6 in each of 20 samples
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - DAC best-fit \|INL\| over 256 codes
      - 0.09916
      - 0.1795
@@ -156,7 +147,7 @@
      - at most 1
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - DAC best-fit \|INL\|, stretch
      - 0.09916
      - 0.1795
@@ -165,7 +156,7 @@
      - at most 0.5 (stretch)
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - full-scale DAC step to 0.5 LSB, loaded by the DAC and sampling capacitor
      - 23.22
      - 35.33
@@ -174,7 +165,7 @@
      - at most 45
      - ns
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - I-V converter loop phase margin
      - 56.99
      - 70.05
@@ -183,7 +174,7 @@
      - at least 55
      - deg
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - bias op-amp loop phase margin
      - 69.02
      - 69.77
@@ -192,7 +183,7 @@
      - at least 55
      - deg
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - preamplifier phase margin in its auto-zero loop
      - 78.11
      - 81.42
@@ -201,7 +192,7 @@
      - at least 55
      - deg
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - bias within 1% of its final current after a 1 us supply ramp
      - 5.246
      - 5.801
@@ -210,7 +201,7 @@
      - at most 10
      - us
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - VDD rejection at the DAC output at 1 MHz, worst code
      - 32.31
      - 37.92
@@ -219,7 +210,7 @@
      - at least 30
      - dB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - comparator input-referred noise, an estimate from .noise
      - 94.73
      - 105
@@ -228,7 +219,7 @@
      - no limit (stretch)
      - uV
      - schematic, DAC halves extracted, estimate from .noise
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - least vds over vdsat of the DAC's current sources over 256 words
      - 58.61
      - 69.15
@@ -237,7 +228,7 @@
      - at least 15
      - mV
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - systematic full-scale gain error of the worse half against VREF/288 a unit
      - 0.02132
      - 0.05962
@@ -246,7 +237,7 @@
      - at most 0.127
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - PMOS half's full-scale gain error, standard deviation over 20 mismatch samples
      - 0.2451
      - 0.2451
@@ -255,7 +246,7 @@
      - at most 0.253 for the sigma of 20 samples
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - NMOS half's full-scale gain error, standard deviation over 20 mismatch samples
      - 0.2476
      - 0.2476
@@ -264,7 +255,7 @@
      - at most 0.253 for the sigma of 20 samples
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - lone full-scale step, worse direction, distance from the DC level 93.75 ns after the step
      - 0.01281
      - 0.02953
@@ -273,7 +264,16 @@
      - at most 0.1
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
+   * - full-scale step to 0.5 LSB of the final word's DC level, ss, 1.98 V, 85 C, high resistors and capacitors
+     - 45.33
+     - 45.33
+     - 45.33
+     - slow_hot with vdd=1.98
+     - at most 45
+     - ns
+     - schematic, DAC halves extracted
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - DAC level change with 1 Ohm in every supply strap, worst of words 0, 127, 128 and 255
      - 0.0526
      - 0.06091
@@ -282,7 +282,7 @@
      - at most 0.25
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - I-V converter loop gain margin, worst -180 degree crossing, top plate held and floating
      - 5.325
      - 6.193
@@ -291,7 +291,7 @@
      - at least 10
      - dB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - wrong decisions at 1 LSB around levels 127 and 129 and 0.5 LSB after 64 LSB steps to 63 and 191
      - 0
      - 0
@@ -300,7 +300,7 @@
      - at most 0
      - count
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - strobe to dout, worst of the 1 LSB and 0.5 LSB decisions
      - 0.4828
      - 0.7072
@@ -309,7 +309,7 @@
      - at most 12
      - ns
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - worst on-resistance of S1 and S2 over 0.5 V to 1.3 V
      - 52.27
      - 90.71
@@ -318,7 +318,7 @@
      - at most 13000
      - Ohm
      - schematic
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - first valid code after an 80-cycle reset, code 2, from empty bootstrap capacitors
      - 0
      - 0
@@ -327,7 +327,7 @@
      - at most 1
      - LSB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - valid pulses before the first whole conversion after reset, in Icarus
      - 0
      - 0
@@ -336,7 +336,7 @@
      - at most 0
      - count
      - logic simulation
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac
    * - VDD rejection at the output of the extracted DAC halves at 1 MHz, worst code
      - 32.31
      - 37.92
@@ -345,4 +345,4 @@
      - at least 30
      - dB
      - schematic, DAC halves extracted
-     - clean-clone CI run of 26 Dec 2026 on f227c63
+     - clean-clone CI run of 27 Dec 2026 on e5dd7ac

@@ -31,6 +31,8 @@ DPI = 100
 
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
 STATISTIC = re.compile(r"^(\w+), (.+) of (\d+) samples$")
+# a row's `at` settings at a corner, such as "slow_hot vdd=1.98"
+CROSSING = re.compile(r"^(\w+)((?: \w+=[-+.\w]+)+)$")
 INCLUDE = re.compile(r"^\.include\s+\"?([^\s\"]+)\"?", re.IGNORECASE)
 COUNTS = ["no", "one", "two", "three", "four", "five"]
 
@@ -67,15 +69,18 @@ def group_values(values, path):
     groups = {}
     for value in values:
         group = groups.setdefault(value["row"], {"unit": value["unit"], "corners": {}, "samples": [],
-                                                 "statistics": []})
+                                                 "statistics": [], "crossings": []})
         where, number = value["where"], float(value["value"])
-        sample, statistic = SAMPLE.match(where), STATISTIC.match(where)
+        sample, statistic, crossing = SAMPLE.match(where), STATISTIC.match(where), CROSSING.match(where)
         if where in CORNERS:
             group["corners"][where] = number
         elif sample and sample.group(1) in CORNERS:
             group["samples"].append((sample.group(1), number))
         elif statistic and statistic.group(1) in CORNERS:
             group["statistics"].append((statistic.group(1), statistic.group(2), int(statistic.group(3)), number))
+        elif crossing and crossing.group(1) in CORNERS:
+            settings = ", ".join(crossing.group(2).split())
+            group["crossings"].append((f"{crossing.group(1)} with {settings}", number))
         else:
             raise MeasureError(f"{path}: {value['row']} has an unknown place {where!r}")
     return groups
@@ -102,6 +107,13 @@ def span(row, group):
         else:
             over = f"{COUNTS[len(wanted)]} corners"
         return ["not measured"] * 3, over
+    if group["crossings"]:
+        if group["corners"] or group["samples"] or group["statistics"]:
+            raise MeasureError(f"{row['name']} mixes its crossings with other figures")
+        figures = [value for _, value in group["crossings"]]
+        typical = number(figures[0]) if len(figures) == 1 else "not measured"
+        over = corner_list([place for place, _ in group["crossings"]])
+        return [number(min(figures)), typical, number(max(figures))], over
     if group["samples"]:
         if group["corners"] or group["statistics"]:
             raise MeasureError(f"{row['name']} mixes mismatch samples with other figures")

@@ -98,9 +98,25 @@ def test_each_row_says_what_its_figure_comes_from():
         source("gain", "missing_bench.gain_db")
 
 
+def test_span_of_a_crossing_names_its_settings(tmp_path):
+    rows = groups(tmp_path, "settle,slow_hot vdd=1.98,45.33,ns,schematic\n"
+                            "margin,fast_hot temp=-20 vdd=1.62,61.5,mV,schematic\n"
+                            "margin,slow_cold temp=85 vdd=1.98,58,mV,schematic\n")
+    assert span({"name": "settle"}, rows["settle"]) == (["45.33"] * 3, "slow_hot with vdd=1.98")
+    cells, over = span({"name": "margin"}, rows["margin"])
+    assert cells == ["58", "not measured", "61.5"]
+    assert over == "fast_hot with temp=-20, vdd=1.62 and slow_cold with temp=85, vdd=1.98"
+    mixed = groups(tmp_path, "settle,slow_hot vdd=1.98,45.33,ns,schematic\nsettle,typical,35.3,ns,schematic\n")
+    with pytest.raises(MeasureError, match="mixes"):
+        span({"name": "settle"}, mixed["settle"])
+
+
 def test_missing_or_garbled_inputs_fail(tmp_path):
     with pytest.raises(MeasureError, match="unknown place"):
         groups(tmp_path, "gain,typical corner,3,dB,schematic\n")
+    for place in ("slow_hot vdd", "nocorner vdd=1.98", "slow_hot vdd=1.98 temp"):
+        with pytest.raises(MeasureError, match="unknown place"):
+            groups(tmp_path, f"gain,{place},3,dB,schematic\n")
     levels = "".join(f"{code} {0.5 + code * 3.125e-3}\n" for code in range(256))
     write(tmp_path / "dac_linearity" / "typical" / "dac_levels.txt", levels)
     write(tmp_path / "dac_linearity" / "typical_sample_1" / "dac_levels.txt", levels)

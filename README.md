@@ -55,7 +55,7 @@ corner. doc/datasheet.rst gives its equations and parameters.
 ## Results
 
 Every row of both configurations at every corner is in doc/results.md, written by
-measure/results.py from the values of the clean-clone `.ci/run` of 26 Dec 2026 on commit f227c63
+measure/results.py from the values of the clean-clone `.ci/run` of 27 Dec 2026 on commit e5dd7ac
 (`signoff run` of both configurations). In both configurations the DAC halves are extracted from
 their drawn layout (capacitance only); the bias, I-V converter, sample-and-hold and comparator are
 schematics with junction areas and estimated wire loads, and the logic runs in d_cosim. The main
@@ -89,14 +89,15 @@ rows, worst over the five corners:
 | model_agreement | at most 0.25 LSB | 0.032 LSB against a 256-word transistor sweep | slow_cold | model against the extracted DAC |
 
 Every row of the specification holds at the five corners on the extracted DAC halves, the model's
-rows and both stretch rows of the model among them, but the I-V loop's gain margin, which is open
+rows and the model's stretch row among them, but the I-V loop's gain margin, which is open
 in signoff/pending with its attempts. A full-scale step settles in 45.33 ns at slow process,
 1.98 V and 85 C with high resistors, a crossing of the ranges that the project row
 dac_settling_slow_hot_high_supply runs at every sign-off; it is open in signoff/pending with its
-attempts (doc/notes/dac-segment-recovery.md). The converter holds 1 LSB over the 20 mismatch samples of
-doc/adc_mismatch.md. doc/datasheet.rst gives every row's least, typical and greatest figure with
+attempts (doc/notes/dac-segment-recovery.md). The converter holds 1 LSB over the 20 mismatch
+samples of doc/adc_mismatch.md. doc/datasheet.rst gives every row's least, typical and greatest figure with
 its source, and doc/model_records.md the model's code density and SNDR over input frequency and
-amplitude at each corner (`make model-records`, from the parameter files of the same CI run): no
+amplitude at each corner (`make model-records`, from the parameter files of the clean-clone CI run
+on f227c63, whose values the run above repeats): no
 missing code, DNL within 0.16 LSB and best-fit INL within 0.35 LSB, and transitions within
 0.53 LSB of their ideal levels, the worst at code 137 at fast_cold.
 
@@ -226,19 +227,16 @@ in one entry of the coarse sources' common-centroid table, which the element run
 drawn, and must fail model_sndr (30.8 to 30.9 dB at the five corners in the CI run above;
 doc/notes/model-circuit-fault.md).
 
-**Run time.** The clean-clone `.ci/run` of 26 Dec 2026 on commit f227c63 (empty HOME, both
-configurations side by side, extracted DAC halves in both, every fault) exited 0 in 43 min 42 s of
-wall time and 279 CPU-minutes on eight cores, over the 30 minutes aimed at (signoff/pending,
-ci_time); the clean-clone run on 243ae54, which changed only documents, the model's parameter
-files and its records, gave the same figures and outcomes in 47 min 1 s and 294 CPU-minutes, and
-the run on db1ab2b, which moved the model bench onto the records' compile step and linearity's
-level reader, in 48 min 26 s and 306 CPU-minutes. Its five adc_dc runs took 19.9 to 25.2 minutes each on one thread, with KLU, trtol 7 and
-a 10 ns step limit (doc/notes/adc-dc-simulation-time.md); comparator_decision, bias_startup,
-dac_step, iv_loop and comparator_noise's operating points also use KLU
-(doc/notes/ci-run-time.md). The model bench took 3.7 to 6.1 minutes a corner, most of it in its
-256-word transistor sweep, and its planted fault ran five more model benches after every row, two
-at a time, which took the last 10 minutes of the run. dac_linearity falls back to gmin stepping
-only at fast_cold, 7 times, and solves every other point directly.
+**Run time.** The clean-clone `.ci/run` of 27 Dec 2026 on commit e5dd7ac (empty HOME, both
+configurations side by side, extracted DAC halves in both, every fault) exited 0 in 30 min 28 s of
+wall time and 223 CPU-minutes on eight cores, over the 30 minutes and 200 CPU-minutes aimed at
+(signoff/pending, ci_time). Its five adc_dc runs took 19.4 to 22.3 minutes each on one thread,
+with KLU, trtol 7 and a 10 ns step limit (doc/notes/adc-dc-simulation-time.md);
+comparator_decision, bias_startup, dac_step, iv_loop and comparator_noise's operating points also
+use KLU (doc/notes/ci-run-time.md). model_levels took 2.5 to 8.2 minutes a corner, most of it in
+its 256-word transistor sweep, and the model bench 0.9 to 1.5 minutes; the model's planted fault
+reruns only the latter, so the three faults of skasegadc took 95 s after the rows. dac_linearity
+falls back to gmin stepping only at fast_cold, 7 times, and solves every other point directly.
 
 **Not run or not met.** doc/crossings.md is written by `make crossings` (27 Dec 2026, extracted
 halves, 27 cases in 45 minutes on eight cores), with sf and fs at both supply ends, both

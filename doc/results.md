@@ -16,8 +16,7 @@ Rows of signoff/skasegadc.toml. Extracted from the drawn layout: dac_p_half, dac
 | logic_slack_fast | at least 0 | 0.1817 |  |  |  |  |  | ns | configured |
 | model_sndr | at least 39 | 49.13 | 49.19 | 49.23 | 48.86 | 49.26 |  | dB | schematic |
 | model_sndr_stretch | at least 44 (stretch) | 49.13 | 49.19 | 49.23 | 48.86 | 49.26 |  | dB | schematic |
-| model_agreement | at most 0.5 | 0.02776 | 0.03092 | 0.03235 | 0.0291 | 0.02743 |  | LSB | schematic |
-| model_agreement_stretch | at most 0.25 (stretch) | 0.02776 | 0.03092 | 0.03235 | 0.0291 | 0.02743 |  | LSB | schematic |
+| model_agreement | at most 0.25 | 0.02776 | 0.03092 | 0.03235 | 0.0291 | 0.02743 |  | LSB | schematic |
 | dac_dnl | at most 0.6, 20 samples |  |  |  |  |  | typical sample 1 0.1931, typical sample 2 0.1294, typical sample 3 0.2635, typical sample 4 0.1898, typical sample 5 0.1044, typical sample 6 0.1772, typical sample 7 0.1143, typical sample 8 0.08384, typical sample 9 0.2816, typical sample 10 0.1253, typical sample 11 0.231, typical sample 12 0.1572, typical sample 13 0.2166, typical sample 14 0.2013, typical sample 15 0.06763, typical sample 16 0.1055, typical sample 17 0.1963, typical sample 18 0.07114, typical sample 19 0.06895, typical sample 20 0.09512 | LSB | schematic |
 | dac_inl | at most 1 | 0.1795 | 0.09916 | 0.106 | 0.358 | 0.1312 |  | LSB | schematic |
 | dac_inl_stretch | at most 0.5 (stretch) | 0.1795 | 0.09916 | 0.106 | 0.358 | 0.1312 |  | LSB | schematic |
@@ -33,6 +32,7 @@ Rows of signoff/skasegadc.toml. Extracted from the drawn layout: dac_p_half, dac
 | dac_gain_spread_p | at most 0.253, 20 samples (sigma) |  |  |  |  |  | typical, sigma of 20 samples 0.2451 | LSB | schematic |
 | dac_gain_spread_n | at most 0.253, 20 samples (sigma) |  |  |  |  |  | typical, sigma of 20 samples 0.2476 | LSB | schematic |
 | dac_step_residue | at most 0.1 | 0.02953 | 0.04651 | 0.01281 | 0.03966 | 0.07612 |  | LSB | schematic |
+| dac_settling_slow_hot_high_supply | at most 45 |  |  |  |  |  | slow_hot vdd=1.98 45.33 | ns | schematic |
 | dac_rail | at most 0.25 | 0.06091 | 0.0526 | 0.07252 | 0.07197 | 0.06893 |  | LSB | schematic |
 | iv_gain_margin | at least 10 | 6.193 | 6.425 | 7.491 | 5.635 | 5.325 |  | dB | schematic |
 | comparator_decision | at most 0 | 0 | 0 | 0 | 0 | 0 |  |  | schematic |

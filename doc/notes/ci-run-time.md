@@ -74,3 +74,21 @@ The clean-clone `.ci/run` on commit f227c63 (empty HOME, eight cores), the first
 Every row had finished 33.2 minutes into the run. The faults followed, and signoff ran the five model benches of the model's fault two at a time: 3.0 to 6.0 minutes each, from minute 33.3 to 43.3. The model bench spends most of its time in its 256-word transistor sweep (2 min 25 s at typical, 4 min 21 s at fast_cold, which steps gmin 7 times as dac_linearity does); KLU for that sweep stepped gmin 16 times within its first 2.7 minutes at slow_cold and was dropped.
 
 A second clean-clone run on commit 243ae54, which changed only documents, the model's parameter files and its records, gave the same figures and outcomes in 47 min 1 s and 294 CPU-minutes on the same machine. A third, on db1ab2b (the model bench's compile step and level reader shared with the records and dac_linearity), gave them in 48 min 26 s and 306 CPU-minutes.
+
+## With the model's level sweep as a bench of its own
+
+The model's 256-word transistor sweep is now the bench model_levels, and the model bench keeps its element runs and the sine, so the planted fault aimed at model_sndr reruns only the latter. The clean-clone `.ci/run` on commit e5dd7ac (empty HOME, eight cores) exited 0 in 30 min 28 s and 223 CPU-minutes (user and system time of the whole run). Counted as above:
+
+| Bench | Runs | CPU-minutes on e5dd7ac |
+|---|---|---|
+| adc_dc | 5 | 103.0 |
+| dac_linearity | 25 | 45.6 |
+| model_levels | 5 | 26.6 |
+| comparator_decision | 5 | 9.4 |
+| comparator_noise | 5 | 8.0 |
+| bias_startup | 5 | 7.1 |
+| dac_step (with dac_settling_slow_hot_high_supply's run at 1.98 V) | 6 | 6.5 |
+| model | 5 | 5.7 |
+| the rest of skasegadc | 34 | 11.5 |
+
+The rows ran for 28.6 minutes, and the three faults of skasegadc took 95 s after them; the model's fault ran its five model benches side by side in 1.6 minutes. model_levels took 2.5 minutes at typical and 8.2 minutes at fast_cold, whose sweep steps gmin as dac_linearity does. The run is still over the plan's 200 CPU-minutes, and adc_dc's runs of 19.4 to 22.3 minutes each remain its floor.

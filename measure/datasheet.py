@@ -186,10 +186,10 @@ def instantiated_cells(deck, seen=None):
 
 def netlist_source(configuration_name, configuration, row):
     bench = row["figure"].split(".")[0]
+    drawn = set(configuration["drawn"]) & set(HALVES)
     if bench == "model":
         return "real-number model"
     if bench == "model_levels":
-        drawn = set(configuration["drawn"]) & set(HALVES)
         return "real-number model against a transistor sweep" + (", DAC halves extracted" if drawn else "")
     if row["name"].startswith("logic_"):
         return "logic flow, routed sky130_fd_sc_hd" if bench == "logic_flow" else "logic simulation"
@@ -197,7 +197,6 @@ def netlist_source(configuration_name, configuration, row):
     if bench not in benches or "deck" not in benches[bench]:
         raise MeasureError(f"{configuration['path']}: no deck for bench {bench} of row {row['name']}")
     cells = instantiated_cells(os.path.join(ROOT, benches[bench]["deck"]))
-    drawn = set(configuration["drawn"]) & set(HALVES)
     text = "schematic, DAC halves extracted" if cells & drawn else "schematic"
     if row["name"].startswith("comparator_noise"):
         text += ", estimate from .noise"

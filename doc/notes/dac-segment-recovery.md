@@ -1,12 +1,12 @@
 # DAC: the P segment node's recovery after a full-scale step
 
-dac_step's down step (word 255 to 0) settled in 45.33 ns at slow process, 1.98 V and 85 C with high resistors and capacitors, against the specification's 45 ns (`signoff sim signoff/skasegadc.toml dac_step --corner slow_hot --at vdd=1.98`, extracted halves, 27 Dec 2026). The output entered the 0.5 LSB band about 20 ns after the step and left it again with a second excursion of 1.5 LSB that peaked near 40 ns. The same step took 41.1 ns at slow_hot (1.62 V) and 35.3 ns at typical. The project row dac_settling_slow_hot_high_supply now runs this case at every sign-off, and verif/crossings.toml carries it as slow_hot_high_supply.
+dac_step's down step (word 255 to 0) settled in 45.33 ns at slow process, 1.98 V and 85 C with high resistors and capacitors, against the specification's 45 ns (`signoff sim signoff/skasegadc.toml dac_step --corner slow_hot --at vdd=1.98`, extracted halves, 27 Dec 2026). The output entered the 0.5 LSB band about 20 ns after the step and left it again with a second excursion of 1.5 LSB that peaked about 30 ns after it. The same step took 41.1 ns at slow_hot (1.62 V) and 35.3 ns at typical. The project row dac_settling_slow_hot_high_supply now runs this case at every sign-off, and verif/crossings.toml carries it as slow_hot_high_supply.
 
 ## Cause
 
-At word 255 the P half idles with source 0 feeding its divider; at word 0 sources 0 to 6 go to sum and source 7 takes over the divider. Source 7's tap rests with the dumped taps near 0.92 V and must rise to the segment node, 1.64 V at this corner. A copy of the bench that saved the P half's inner nets showed the segment node falling by 105 mV within 1.3 ns of the step as the tap joined it, and dump_low, coupled through the divider's gates, by 38 mV. The divider's source-gate voltage then came back with a time constant near 8 ns, while the source's 16 uA recharged the node: it was 10 mV short of its final value at 30 ns, 3.3 mV at 40 ns and 0.8 mV at 50 ns. At the divider's gm (below) 3.3 mV is 0.6 uA, 0.7 LSB of the 1.5 LSB seen at 40 ns; the rest was not traced.
+At word 255 the P half idles with source 0 feeding its divider; at word 0 sources 0 to 6 go to sum and source 7 takes over the divider. Source 7's tap rests with the dumped taps near 0.92 V and must rise to the segment node, 1.64 V at this corner. A copy of the bench that saved the P half's inner nets showed the segment node falling by 105 mV within 1.3 ns of the step as the tap joined it, and dump_low, coupled through the divider's gates, by 38 mV. The divider's source-gate voltage then came back with a time constant near 8 ns, while the source's 16 uA recharged the node: it was 10 mV short of its final value 20 ns after the step, 3.3 mV after 30 ns and 0.8 mV after 40 ns. At the divider's gm (below) 3.3 mV is 0.6 uA, 0.7 LSB of the 1.5 LSB seen 30 ns after the step; the rest was not traced.
 
-An AC current into the segment node at word 0 read 5.4 kOhm at low frequency (the divider's gm, 0.185 mS for 16 uA) and 1.15 pF at high frequency on the extracted half, against 0.78 pF in the schematic without its wire loads, which settled the same step in 36.9 ns. The segment node sits one divider vsg above vb and so follows the supply (1.17 V at fast_hot, 1.28 V at slow_hot and slow_cold, 1.40 V at typical, 1.52 V at fast_cold, 1.64 V at slow process and 1.98 V), while the dumped taps follow vref near 0.92 V. The charge that a joining tap takes is therefore largest at high supply, which is why the sf and fs crossings at 1.98 V and 85 C with high resistors also missed (45.24 and 45.72 ns in doc/crossings.md).
+An AC current into the segment node at word 0 read 5.4 kOhm at low frequency (the divider's gm, 0.185 mS for 16 uA) and 1.15 pF at high frequency on the extracted half, against 0.78 pF in the schematic without its wire loads, which settled the same step in 36.9 ns. The segment node sits one divider vsg above vb and so follows the supply (1.17 V at fast_hot, 1.28 V at slow_hot and slow_cold, 1.40 V at typical, 1.52 V at fast_cold, 1.64 V at slow process and 1.98 V), while the dumped taps follow vref near 0.92 V. The charge that a joining tap takes is therefore largest at high supply. The sf and fs crossings at 1.98 V and 85 C with high resistors also missed (45.24 and 45.72 ns in doc/crossings.md), and the divider of attempt 1 below settles them too.
 
 Nominal runs that edited the extracted P half in a copy settled the step in 29.0 ns with the divider's gates 2 um long instead of 4 um, and in 37.7 ns at 3 um. A schematic copy with dump_low held 0.3 V under vb by an ideal source, a test only, settled in 21.4 ns against 36.9 ns. Both the divider's gm over the node's capacitance and the segment node's level are therefore levers.
 

@@ -230,7 +230,9 @@ doc/notes/model-circuit-fault.md).
 **Run time.** The clean-clone `.ci/run` of 27 Dec 2026 on commit e5dd7ac (empty HOME, both
 configurations side by side, extracted DAC halves in both, every fault) exited 0 in 30 min 28 s of
 wall time and 223 CPU-minutes on eight cores, over the 30 minutes and 200 CPU-minutes aimed at
-(signoff/pending, ci_time). Its five adc_dc runs took 19.4 to 22.3 minutes each on one thread,
+(signoff/pending, ci_time); a second clean-clone run on 78392a6, which changed only the datasheet
+generator, its tests and documents, gave the same figures and outcomes in 34 min 0 s and
+245 CPU-minutes. Its five adc_dc runs took 19.4 to 22.3 minutes each on one thread,
 with KLU, trtol 7 and a 10 ns step limit (doc/notes/adc-dc-simulation-time.md);
 comparator_decision, bias_startup, dac_step, iv_loop and comparator_noise's operating points also
 use KLU (doc/notes/ci-run-time.md). model_levels took 2.5 to 8.2 minutes a corner, most of it in

@@ -20,7 +20,7 @@ Each attempt was drawn, extracted and run with `signoff sim` on 27 Dec 2026.
 | 2. attempt 1 with the reference amplifier's input pair (w=50 l=20) and loads (w=100 l=8) at four times their area | attempt 1's P half, not rerun | bias_amp_phase_margin 46.5 deg at slow_cold (55.2 deg at fast_hot) against 55 |
 | 3. divider units of two fingers 8 um wide and 2 um long (32 um2 a unit, as drawn now) | 28.96 ns | dac_gain_spread_p 0.281 LSB against 0.253 |
 
-Attempt 1 met every other row that it was run against. The down step settled in 24.98, 34.31, 25.29, 17.29 and 28.01 ns at typical, slow_hot, slow_cold, fast_cold and fast_hot, with residues of 0.048, 0.065, 0.024, 0.043 and 0.086 LSB at the next trial (0.030, 0.047, 0.013, 0.040 and 0.076 before). At the crossings, the sf and fs cases at 1.98 V and 85 C with high resistors settled in 28.06 and 30.63 ns, and the listed residue misses at fs, 1.62 V, high resistors read 0.1442 LSB at -20 C (0.1417 before) and 0.1394 LSB at 85 C (0.1296 before). dac_linearity at the five corners kept its INL within 0.340 LSB, its saturation margin at 49.1 mV or more and dac_gain_error at 0.1267 LSB (the N half at fast_cold, unchanged); DNL over the 20 samples stayed within 0.282 LSB. The divider touches a half's full-scale gain only through the share of its dumped spare unit, which the kit's threshold mismatch puts near 0.02 LSB rms at 16 um2 a unit (an estimate, not a run).
+Attempt 1 was run with dac_step, dac_linearity and iv_loop and met every row of theirs that the present design meets; iv_loop at fast_hot and slow_cold read 57.0 and 71.6 deg of phase margin and 5.32 and 7.49 dB of gain margin, as before. The down step settled in 24.98, 34.31, 25.29, 17.29 and 28.01 ns at typical, slow_hot, slow_cold, fast_cold and fast_hot, with residues of 0.048, 0.065, 0.024, 0.043 and 0.086 LSB at the next trial (0.030, 0.047, 0.013, 0.040 and 0.076 before). At the crossings, the sf and fs cases at 1.98 V and 85 C with high resistors settled in 28.06 and 30.63 ns, and the listed residue misses at fs, 1.62 V, high resistors read 0.1442 LSB at -20 C (0.1417 before) and 0.1394 LSB at 85 C (0.1296 before). dac_linearity at the five corners kept its INL within 0.340 LSB, its saturation margin at 49.1 mV or more and dac_gain_error at 0.1267 LSB (the N half at fast_cold, unchanged); DNL over the 20 samples stayed within 0.282 LSB. The divider touches a half's full-scale gain only through the share of its dumped spare unit, which the kit's threshold mismatch puts near 0.02 LSB rms at 16 um2 a unit (an estimate, not a run).
 
 The P half's mismatch draws follow the order of the devices in its extracted netlist. Only the divider's fingers changed their places in that list, so the order follows the devices' positions in Magic's extraction. Moving the divider's fingers deals the same 20 seeds out over the half's devices in another order, and the sample's standard deviation of the P half's gain moved from 0.245 LSB to 0.268 and 0.281 LSB; the N half, whose draws did not move, read 0.2476 LSB throughout. Removing one block's mismatch at a time on attempt 1's draws (the kit's mult parameter on that block's devices, a test only) gave 0.229 LSB without the bias and feedback resistors' mismatch, 0.238 LSB without the reference amplifier's and 0.204 LSB without the reference bank's; the P and N gains' errors correlate by 0.81 over the samples. Most of the spread is therefore the bias's, common to both halves. Two more sets of 20 samples (`--seed 2` and `--seed 3`) read 0.215 and 0.243 LSB for the present P half and 0.205 and 0.201 LSB for attempt 1's, and 0.234 and 0.249 LSB for the N half in both: the divider does not move the spread, but on the seeds that sign-off uses the present half's deal passes with 3 % to spare and attempt 1's misses by 6 %. Attempt 2 took the amplifier's offset share down, but its larger loads put a pole near the bias loop's crossover.
 

@@ -91,4 +91,4 @@ The model's 256-word transistor sweep is now the bench model_levels, and the mod
 | model | 5 | 5.7 |
 | the rest of skasegadc | 34 | 11.5 |
 
-The rows ran for 28.6 minutes, and the three faults of skasegadc took 95 s after them; the model's fault ran its five model benches side by side in 1.6 minutes. model_levels took 2.5 minutes at typical and 8.2 minutes at fast_cold, whose sweep steps gmin as dac_linearity does. The run is still over the plan's 200 CPU-minutes, and adc_dc's runs of 19.4 to 22.3 minutes each remain its floor. A second clean-clone run on 78392a6, which changed only the datasheet generator, its tests and documents, gave every figure and outcome again in 34 min 0 s and 245 CPU-minutes.
+The rows ran for 28.6 minutes, and the three faults of skasegadc took 95 s after them; the model's fault ran its five model benches two at a time in 1.5 minutes. model_levels took 2.5 minutes at typical and 8.2 minutes at fast_cold, whose sweep steps gmin as dac_linearity does. The run is still over the plan's 200 CPU-minutes, and adc_dc's runs of 19.4 to 22.3 minutes each remain its floor. A second clean-clone run on 78392a6, which changed only the datasheet generator, its tests and documents, gave every figure and outcome again in 34 min 0 s and 245 CPU-minutes.
